@@ -1,0 +1,57 @@
+dac_step: I+ DAC current 15 ns after a 0 to 12 step, through the trim buffer
+.include $ROOT/spice/lah_tx.spice
+.include $ROOT/benches/lah_bench.spice
+
+* SUPPLIES
+vsup vdds 0 {vdd}
+rsup vdds vdd 0.05
+vlo vlos 0 {vdd_lo}
+rlo vlos vdd_lo 0.05
+
+* TRANSMITTER
+xtx outp outm loip loim loqp loqm iref
++ dip0 dip1 dip2 dip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half sa sb az pin cclk cmp vdd vdd_lo 0 lah_tx
+xcodes dip0 dip1 nc_ip2 nc_ip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half 0 lah_codes ctrim=16
+rsa sa 0 100
+rsb sb 0 100
+raz az 0 100
+rpin pin 0 100
+rcclk cclk 0 100
+ccmp cmp 0 5f
+
+* STEP TO CODE 12
+* bits 2 and 3 rise together at 20 ns with 100 ps edges from 100 ohm
+vb2 sb2 0 pwl(0 0 20n 0 20.1n {vdd_lo})
+vb3 sb3 0 pwl(0 0 20n 0 20.1n {vdd_lo})
+rb2 sb2 dip2 100
+rb3 sb3 dip3 100
+
+* BENCH
+xlo loip loim loqp loqm 0 lah_lo
+xiref iref 0 lah_iref
+xboard outp outm rf vdd 0 lah_board
+
+.tran 10p 120n 0 20p
+
+.control
+save v(xtx.sip) v(xtx.wip)
+run
+
+* DAC current through its 0.3 ohm feed to the mixer over three LO cycles centred 15 ns
+* after the step, against the last 30 cycles. Fewer cycles read the board's own slow
+* ringing (DC blocks against the feed inductors) as DAC error.
+let idac = (v(xtx.sip) - v(xtx.wip))/0.3
+let tcycle = 1/915e6
+let ta = 35n - 1.5*tcycle
+let tb = 35n + 1.5*tcycle
+let tc = 120n - 30*tcycle
+meas tran i_at15 avg idac from=$&ta to=$&tb
+meas tran i_final avg idac from=$&tc to=120n
+let error_pct = 100*abs(i_at15 - i_final)/abs(i_final)
+let final_ma = 1e3*abs(i_final)
+echo "error_pct = $&error_pct"
+echo "final_ma = $&final_ma"
+.endc
+.end

@@ -1,0 +1,100 @@
+* OFF-CHIP NETWORK
+* pads, bond wires, feed inductors that resonate the drain capacitance, DC blocks and a
+* lattice balun from 400 ohm between the drains to 50 ohm; inductors of Q 30, capacitors of Q 100
+.subckt lah_board outp outm rf vdd vss lfeed=56n
+cpadp outp vss 0.15p
+cpadm outm vss 0.15p
+lbwp outp bp 1n
+rbwp bp bpx 0.15
+lbwm outm bm 1n
+rbwm bm bmx 0.15
+lfp vdd fp {lfeed}
+rfp fp bpx {5.7495e9*lfeed/30}
+lfm vdd fm {lfeed}
+rfm fm bmx {5.7495e9*lfeed/30}
+cbp bpx xp 100p
+cbm bmx xm 100p
+lap xp lan 24.5n
+rap lan rf 4.7
+cam xm cas 1.233p
+ram cas rf 1.41
+cbp2 xp cbs 1.233p
+rbp2 cbs vss 1.41
+lbm xm lbn 24.5n
+rbm lbn vss 4.7
+rload rf vss 50
+.ends lah_board
+
+* QUADRATURE LO
+* 0.3 V sines from 50 ohm; Q leads I by a quarter cycle, as in I cos - Q sin. Every source
+* starts from zero, because one that starts at its peak leaves a slow offset on the
+* on-chip coupling capacitors, so I starts a quarter cycle late.
+.subckt lah_lo loip loim loqp loqm vss flo=915e6
+vip sip vss sin(0 0.3 {flo} {0.25/flo} 0 0)
+vim sim vss sin(0 0.3 {flo} {0.25/flo} 0 180)
+vqp sqp vss sin(0 0.3 {flo} 0 0 0)
+vqm sqm vss sin(0 0.3 {flo} 0 0 180)
+rip sip loip 50
+rim sim loim 50
+rqp sqp loqp 50
+rqm sqm loqm 50
+.ends lah_lo
+
+* REFERENCE CURRENT
+* 50 uA into the iref pin with 1 Mohm and 1 pF of source impedance
+.subckt lah_iref iref vss
+iref vss iref 50u
+rref iref vss 1meg
+cref iref vss 1p
+.ends lah_iref
+
+* STATIC CODES
+* logic levels for the DAC bits and the trim from 100 ohm drivers, for benches without
+* the controller; cip, cim, cqp, cqm and ctrim are codes, hf the half cell
+.subckt lah_codes dip0 dip1 dip2 dip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half vss cip=0 cim=0 cqp=0 cqm=0 ctrim=16 hf=0
+vip0 sip0 vss {vdd_lo*(floor(cip/1)-2*floor(cip/2))}
+vip1 sip1 vss {vdd_lo*(floor(cip/2)-2*floor(cip/4))}
+vip2 sip2 vss {vdd_lo*(floor(cip/4)-2*floor(cip/8))}
+vip3 sip3 vss {vdd_lo*(floor(cip/8)-2*floor(cip/16))}
+vim0 sim0 vss {vdd_lo*(floor(cim/1)-2*floor(cim/2))}
+vim1 sim1 vss {vdd_lo*(floor(cim/2)-2*floor(cim/4))}
+vim2 sim2 vss {vdd_lo*(floor(cim/4)-2*floor(cim/8))}
+vim3 sim3 vss {vdd_lo*(floor(cim/8)-2*floor(cim/16))}
+vqp0 sqp0 vss {vdd_lo*(floor(cqp/1)-2*floor(cqp/2))}
+vqp1 sqp1 vss {vdd_lo*(floor(cqp/2)-2*floor(cqp/4))}
+vqp2 sqp2 vss {vdd_lo*(floor(cqp/4)-2*floor(cqp/8))}
+vqp3 sqp3 vss {vdd_lo*(floor(cqp/8)-2*floor(cqp/16))}
+vqm0 sqm0 vss {vdd_lo*(floor(cqm/1)-2*floor(cqm/2))}
+vqm1 sqm1 vss {vdd_lo*(floor(cqm/2)-2*floor(cqm/4))}
+vqm2 sqm2 vss {vdd_lo*(floor(cqm/4)-2*floor(cqm/8))}
+vqm3 sqm3 vss {vdd_lo*(floor(cqm/8)-2*floor(cqm/16))}
+vt0 st0 vss {vdd_lo*(floor(ctrim/1)-2*floor(ctrim/2))}
+vt1 st1 vss {vdd_lo*(floor(ctrim/2)-2*floor(ctrim/4))}
+vt2 st2 vss {vdd_lo*(floor(ctrim/4)-2*floor(ctrim/8))}
+vt3 st3 vss {vdd_lo*(floor(ctrim/8)-2*floor(ctrim/16))}
+vt4 st4 vss {vdd_lo*(floor(ctrim/16)-2*floor(ctrim/32))}
+vhf shf vss {vdd_lo*hf}
+rip0 sip0 dip0 100
+rip1 sip1 dip1 100
+rip2 sip2 dip2 100
+rip3 sip3 dip3 100
+rim0 sim0 dim0 100
+rim1 sim1 dim1 100
+rim2 sim2 dim2 100
+rim3 sim3 dim3 100
+rqp0 sqp0 dqp0 100
+rqp1 sqp1 dqp1 100
+rqp2 sqp2 dqp2 100
+rqp3 sqp3 dqp3 100
+rqm0 sqm0 dqm0 100
+rqm1 sqm1 dqm1 100
+rqm2 sqm2 dqm2 100
+rqm3 sqm3 dqm3 100
+rt0 st0 t0 100
+rt1 st1 t1 100
+rt2 st2 t2 100
+rt3 st3 t3 100
+rt4 st4 t4 100
+rhf shf half 100
+.ends lah_codes

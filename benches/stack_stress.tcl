@@ -1,0 +1,48 @@
+source [file join [file dirname [info script]] .. tcl lahmeas.tcl]
+
+# STACK FETS
+# name drain gate source; off DAC units hold their gates at vss, the worst case for Vgd
+set fets {
+    {m4p v(xtx.wop) v(xtx.xstack.g2p) v(xtx.xstack.midp)}
+    {m4m v(xtx.wom) v(xtx.xstack.g2m) v(xtx.xstack.midm)}
+    {m3p v(xtx.xstack.midp) v(xtx.xstack.g1p) v(xtx.np)}
+    {m3m v(xtx.xstack.midm) v(xtx.xstack.g1m) v(xtx.nm)}
+    {mix_ip_p v(xtx.np) v(xtx.gip) v(xtx.sip)}
+    {mix_ip_m v(xtx.nm) v(xtx.gim) v(xtx.sip)}
+    {mix_im_p v(xtx.np) v(xtx.gim) v(xtx.sim)}
+    {mix_im_m v(xtx.nm) v(xtx.gip) v(xtx.sim)}
+    {mix_qp_p v(xtx.np) v(xtx.gqp) v(xtx.sqp)}
+    {mix_qp_m v(xtx.nm) v(xtx.gqm) v(xtx.sqp)}
+    {mix_qm_p v(xtx.np) v(xtx.gqm) v(xtx.sqm)}
+    {mix_qm_m v(xtx.nm) v(xtx.gqp) v(xtx.sqm)}
+    {dac_ip v(xtx.sip) 0 0}
+    {dac_im v(xtx.sim) 0 0}
+    {dac_qp v(xtx.sqp) 0 0}
+    {dac_qm v(xtx.sqm) 0 0}
+}
+
+set from [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0.0}]
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set data [lahmeas::read_wrdata [file join $folder stress.txt]]
+set result [lahmeas::stack_stress $data $fets $from]
+
+puts [format "vds_max_v = %.4f" [dict get $result vds_max]]
+puts [format "vgd_max_v = %.4f" [dict get $result vgd_max]]
+puts "worst Vds on [dict get $result vds_max_fet], worst Vgd on [dict get $result vgd_max_fet]"
+
+# KNEES AT THE TROUGH
+# with a start time, each FET of the conducting path at the instant its side's drain is
+# lowest; at full code I+ and Q+ carry the current, so the mixer's knee is taken to the
+# higher of their sources
+if {[llength $argv] > 0} {
+    foreach side {p m} {
+        set k [lahmeas::lowest_sample $data v(xtx.wo$side) $from]
+        foreach node [list wo$side xstack.mid$side n$side sip sqp] {
+            set v($node) [lindex [lahmeas::column $data v(xtx.$node)] $k]
+        }
+        puts [format "vds_trough_m4%s_v = %.4f" $side [expr {$v(wo$side) - $v(xstack.mid$side)}]]
+        puts [format "vds_trough_m3%s_v = %.4f" $side [expr {$v(xstack.mid$side) - $v(n$side)}]]
+        puts [format "vds_trough_mixer%s_v = %.4f" $side [expr {$v(n$side) - max($v(sip), $v(sqp))}]]
+        puts [format "vds_trough_dac%s_v = %.4f" $side [expr {min($v(sip), $v(sqp))}]]
+    }
+}

@@ -1,0 +1,41 @@
+stress_full: peak Vds and Vgd of every stack FET at full code
+.include $ROOT/spice/lah_tx.spice
+.include $ROOT/benches/lah_bench.spice
+.param flo=915e6
+
+* SUPPLIES
+vsup vdds 0 {vdd}
+rsup vdds vdd 0.05
+vlo vlos 0 {vdd_lo}
+rlo vlos vdd_lo 0.05
+
+* TRANSMITTER
+xtx outp outm loip loim loqp loqm iref
++ dip0 dip1 dip2 dip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half sa sb az pin cclk cmp vdd vdd_lo 0 lah_tx
+xcodes dip0 dip1 dip2 dip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half 0 lah_codes cip=15 cqp=15 ctrim=16
+rsa sa 0 100
+rsb sb 0 100
+raz az 0 100
+rpin pin 0 100
+rcclk cclk 0 100
+ccmp cmp 0 5f
+
+* BENCH
+xlo loip loim loqp loqm 0 lah_lo
+xiref iref 0 lah_iref
+xboard outp outm rf vdd 0 lah_board
+
+.tran 10p 150n 0 40p
+
+.control
+save v(xtx.wop) v(xtx.wom) v(xtx.xstack.midp) v(xtx.xstack.midm) v(xtx.np) v(xtx.nm) v(xtx.xstack.g1p) v(xtx.xstack.g1m) v(xtx.xstack.g2p) v(xtx.xstack.g2m) v(xtx.sip) v(xtx.sim) v(xtx.sqp) v(xtx.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+run
+
+* peaks over the whole run, start-up included
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.xstack.midp) v(xtx.xstack.midm) v(xtx.np) v(xtx.nm) v(xtx.xstack.g1p) v(xtx.xstack.g1m) v(xtx.xstack.g2p) v(xtx.xstack.g2m) v(xtx.sip) v(xtx.sim) v(xtx.sqp) v(xtx.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit existed, and again after the
+first review's fixes. Each finding below was worked as a concrete failing case. The table keeps
+the fix and the run that now covers it. A run marked pending is on the list in signoff/pending
+and is printed by every CI run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - R1
+     - serious
+     - The preamp auto-zeroed with the holds connected, so every compare saw its own stored
+       difference, the decisions disagreed and the search ended at 00000.
+     - Input switches (pin) open during auto-zero, inputs tied to one reference at the hold level.
+     - decide at every corner (row decide_wrong), and txrun's trim (row cal_trim_found).
+   * - R2
+     - serious
+     - Hold B tracked in the cycle its DAC switched, before the DAC gates and the drains had settled.
+     - Eight-cycle bit with every sample one cycle after its switch, vbi and vbq buffered at 1 mA,
+       a detector on outp - outm.
+     - dac_step at ss_cold (row dac_step_settle) and txrun's cal_ns at every corner (row cal_time).
+   * - R3
+     - serious
+     - Only I+ against Q+ was searched, and short DAC units left the sign pairs 0.19 dB apart.
+     - Units of 45 um2 of gate as separate instances, a code table for each DAC in the model, the
+       worst of four sign pairs as the figure.
+     - txrun prints the worst sign pair (row tx_balance_typ); mc and the cal row are pending.
+   * - R4
+     - serious
+     - Truncating search plus noise left 0.006 dB of margin.
+     - A half-unit trim cell switched on at done, so the result rounds.
+     - trim_step on the model and the cal row, both pending with the model.
+   * - R5
+     - serious
+     - The 400 ohm load ignored 0.5 pF a side at the drains.
+     - Feed inductors in the bench that resonate the drain capacitance.
+     - pa at 2.4 V at every corner (rows psat_2v4 and drain_eff_2v4), on the schematic until the
+       core is drawn.
+   * - R6
+     - serious
+     - vg1 lagged a fast supply ramp and overstressed M3.
+     - A compensated ladder, a MIM across every segment at equal RC.
+     - ramp at every corner (rows ramp_vds and ramp_vgd).
+   * - R7
+     - moderate
+     - A synchronous reset left the outputs unknown until the first clock edge.
+     - Reset asserted asynchronously and released on clk through two flops.
+     - The logic's reset test (row logic_reset), pending with the logic bench.
+   * - R8
+     - moderate
+     - 0.25 mA keep-alives left 45 mV of knee margin.
+     - Keep-alive 0.1 mA, knees budgeted at the trough current.
+     - pa prints pdc_stack_mw and the trough Vds of each FET (row drain_eff_2v4).
+   * - R9
+     - moderate
+     - A one-bin DFT over 18.3 LO cycles erred by up to 0.17 LSB.
+     - Every code measured over its last 14 whole LO cycles.
+     - The tcltest cases of the fundamental on known sines at several phases, and dac at every
+       corner (rows dac_dnl and dac_monotonic).
+   * - R10
+     - moderate
+     - Extracted runs and faults on long rows took CI to 66 minutes.
+     - Faults aimed at short benches, the longest rows first.
+     - The signoff wall time in the CI log.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - S1
+     - serious
+     - Output power, efficiency, the stress rows, monotonicity and DNL must hold extracted, yet a
+       configuration of kind models judges schematics, and 6 ohm of drawn metal a side costs about
+       3 points of efficiency at ss_cold.
+     - A configuration of kind analog for the drawn core with pa, stress_full, stress_zero and dac
+       on its extracted netlist, counted in the CI time.
+     - Pending with the drawn core. lah_tx carries 0.5 ohm and 80 fF a drain until then.
+   * - S2
+     - serious
+     - The preamp's input switches opened right after I was tracked, so the opening charge always
+       landed on I and swapping the holds could not cancel it.
+     - pin is high only in the compare cycles 0 and 4 and opens before tracking starts in cycles 1
+       and 5, so both samples of a decision see the same switch events.
+     - rtl/lah_ctrl.sv, decide and txrun.
+   * - S3
+     - moderate
+     - No cclk edge let the preamp settle before the StrongARM decided, so its gain was about 4
+       instead of 20.
+     - cclk rises on the falling clk edge of compare cycles 0 and 4, 10 ns after pin, and cmp is
+       captured on the next rising edge.
+     - rtl/lah_ctrl.sv; decide uses the same timing.
+   * - S4
+     - serious
+     - Two followers on the drains charged one capacitor alike for common mode, so the detector
+       rejected none of it, and the balun leaves the drains' common mode free.
+     - A resistor-loaded differential pair with a tail source between the dividers and the
+       followers.
+     - envdet at every corner (row envdet_cm_rejection).
