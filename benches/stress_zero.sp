@@ -27,7 +27,7 @@ xlo loip loim loqp loqm 0 lah_lo
 xiref iref 0 lah_iref
 xboard outp outm rf vdd 0 lah_board
 
-.tran 10p 150n 0 40p
+.tran 10p 80n 0 40p
 
 .control
 save v(xtx.wop) v(xtx.wom) v(xtx.xstack.midp) v(xtx.xstack.midm) v(xtx.np) v(xtx.nm) v(xtx.xstack.g1p) v(xtx.xstack.g1m) v(xtx.xstack.g2p) v(xtx.xstack.g2m) v(xtx.sip) v(xtx.sim) v(xtx.sqp) v(xtx.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
