@@ -23,19 +23,22 @@ First review
      - The preamp auto-zeroed with the holds connected, so every compare saw its own stored
        difference, the decisions disagreed and the search ended at 00000.
      - Input switches (pin) open during auto-zero, inputs tied to one reference at the hold level.
-     - decide at every corner (row decide_wrong), and txrun's trim (row cal_trim_found).
+     - decide at every corner (row decide_wrong). txrun prints the trim found, and is pending
+       for its run time.
    * - R2
      - serious
      - Hold B tracked in the cycle its DAC switched, before the DAC gates and the drains had settled.
      - Eight-cycle bit with every sample one cycle after its switch, vbi and vbq buffered at 1 mA,
        a detector on outp - outm.
-     - dac_step at ss_cold (row dac_step_settle) and txrun's cal_ns at every corner (row cal_time).
+     - dac_step at ss_cold (row dac_step_settle). txrun's cal_ns (row cal_time) is pending for its
+       run time.
    * - R3
      - serious
      - Only I+ against Q+ was searched, and short DAC units left the sign pairs 0.19 dB apart.
      - Units of 45 um2 of gate as separate instances, a code table for each DAC in the model, the
        worst of four sign pairs as the figure.
-     - txrun prints the worst sign pair (row tx_balance_typ); mc and the cal row are pending.
+     - txrun prints the worst sign pair (row tx_balance_typ), pending for its run time, and mc and
+       the cal row are pending with the model.
    * - R4
      - serious
      - Truncating search plus noise left 0.006 dB of margin.
@@ -51,7 +54,7 @@ First review
      - serious
      - vg1 lagged a fast supply ramp and overstressed M3.
      - A compensated ladder, a MIM across every segment at equal RC.
-     - ramp at every corner (rows ramp_vds and ramp_vgd).
+     - benches/ramp.sp is drafted and pending, because it stalls once the stack supply reaches 0 V.
    * - R7
      - moderate
      - A synchronous reset left the outputs unknown until the first clock edge.
@@ -66,8 +69,8 @@ First review
      - moderate
      - A one-bin DFT over 18.3 LO cycles erred by up to 0.17 LSB.
      - Every code measured over its last 14 whole LO cycles.
-     - The tcltest cases of the fundamental on known sines at several phases, and dac at every
-       corner (rows dac_dnl and dac_monotonic).
+     - The tcltest cases of the fundamental on known sines at several phases. dac (rows dac_dnl
+       and dac_monotonic) is pending for its run time.
    * - R10
      - moderate
      - Extracted runs and faults on long rows took CI to 66 minutes.

@@ -22,11 +22,33 @@ amplitudes agree.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and the
-estimated wire loads of `spice/lah_tx.spice`), simulated in ngspice 45 by `signoff sim
-signoff/lahstack.toml BENCH --corner CORNER`. No layout has been drawn yet, so nothing here is
-extracted.
+estimated wire loads of `spice/lah_tx.spice`), simulated in ngspice 45 by `signoff run
+signoff/lahstack.toml` in a clean clone, the run that `make test` makes. The bench that
+printed each figure is named in the first column. No layout has been drawn yet, so nothing
+here is extracted.
 
-RESULTS_TABLE
+| Figure (bench) | Limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| Output power at full code and 2.4 V, dBm (pa) | at least 8 | 9.21 | 9.86 | 9.79 |
+| Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 23.1 | 24.0 | 22.3 |
+| Stack supply power at full code and 2.4 V, mW (pa) | | 36.1 | 40.3 | 42.8 |
+| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.0 | |
+| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.58 | 1.55 | 1.56 |
+| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.21 | 1.26 | 1.30 |
+| Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.01 | 1.11 |
+| Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.05 | 1.05 | 1.11 |
+| Wrong decisions, holds at +-0.5 and +-1 mV (decide) | 0 | 0 | 0 | 0 |
+| Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 35.6 | 48.5 | 50.7 |
+| DAC current 15 ns after a 0 to 12 step, error % (dac_step) | at most 0.3 | 0.076 | | |
+
+The whole-transmitter bench txrun (wake calibration, single-axis symbols and eight QPSK symbols
+with lah_ctrl in d_cosim) and the dac bench are built, but each ran over 50 CPU-minutes a
+corner without finishing in the clean-clone run, so their rows (tx_symbols, cal_time,
+tx_balance_typ, dac_monotonic, dac_dnl) have no figure yet and stand in `signoff/pending`.
+`make typ` runs txrun from `benches/long.toml`, which also holds dac and ramp.
+
+The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.15 to 0.28 V for M4, 0.15 to
+0.24 V for M3, 0.18 V for the mixer and 0.22 V for the DAC units.
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run.
@@ -35,7 +57,7 @@ prints after every run.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
+| `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun, from `benches/long.toml`) |
 | `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, then `signoff run` on every configuration in `signoff/` |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
 
