@@ -45,7 +45,9 @@ The whole-transmitter bench txrun (wake calibration, single-axis symbols and eig
 with lah_ctrl in d_cosim) and the dac bench are built, but each ran over 50 CPU-minutes a
 corner without finishing in the clean-clone run, so their rows (tx_symbols, cal_time,
 tx_balance_typ, dac_monotonic, dac_dnl) have no figure yet and stand in `signoff/pending`.
-`make typ` runs txrun from `benches/long.toml`, which also holds dac and ramp.
+`make typ` runs txrun from `benches/long.toml`, which also holds dac, ramp and the block
+benches of the bias and LO blocks (trim, vb_step, lodrv, ladder), each run with `signoff sim
+benches/long.toml BENCH --corner CORNER`.
 
 The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.15 to 0.28 V for M4, 0.15 to
 0.24 V for M3, 0.18 V for the mixer and 0.22 V for the DAC units.
