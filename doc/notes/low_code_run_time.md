@@ -16,6 +16,12 @@ Causes found so far:
   vntol of 1 uV then set the step. vntol of 0.1 mV and abstol of 1 nA cut a 10 ns zero-code
   run from 150 s to 27 s and moved pa by 0.002 dB.
 
+A further lead: a 60 ns cut of the dac bench, whose DAC bits come from a d_source through
+dac_bridge and which spends its first 40 ns at zero code, did not finish in 8 minutes at tt.
+stress_zero, at zero code throughout but with its codes from static sources through 100 ohm,
+finished 80 ns at 3.0 V and all three corners inside the 337 s of the clean-clone spec check.
+The XSPICE bridges and event sources are the next suspect.
+
 Still open: txrun and dac, which spend most of their time with one DAC or none switched on,
 ran over 45 CPU-minutes a corner in the clean-clone run, against 20 and 8 planned. The ramp
 bench stalls with "timestep too small" when the stack supply reaches 0 V and the stack nodes
