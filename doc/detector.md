@@ -55,7 +55,11 @@ the logic moves az and pin on the same edge.
 
 ## Results
 
-All figures are from the schematics with the kit's junction areas, at the three corners. The
+All figures are from the schematics with the kit's junction areas, at the three corners, made
+by `signoff sim` runs of the envdet and decide benches with trapezoidal integration, before the
+project's settings moved to Gear integration. The clean-clone `signoff run signoff/lahstack.toml`
+with the present settings reads cmrr_db 35.6, 48.5 and 50.7 and wrong = 0 at ss_cold, tt and
+ff_hot. The
 envdet bench drives the drains from 50 ohm sources at vdd and loads the holds with the preamp
 and comparator. The decide bench presets the holds with .ic at the code-12 level plus and
 minus half the difference, and presets the SR latch to the wrong answer.

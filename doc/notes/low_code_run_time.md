@@ -23,6 +23,6 @@ finished 80 ns at 3.0 V and all three corners inside the 337 s of the clean-clon
 The XSPICE bridges and event sources are the next suspect.
 
 Still open: txrun and dac, which spend most of their time with one DAC or none switched on,
-ran over 45 CPU-minutes a corner in the clean-clone run, against 20 and 8 planned. The ramp
+ran over 50 CPU-minutes a corner without finishing in the clean-clone run, against 20 and 8 planned. The ramp
 bench stalls with "timestep too small" when the stack supply reaches 0 V and the stack nodes
 float.
