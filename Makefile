@@ -1,5 +1,4 @@
 CONFIG := signoff/lahstack.toml
-LONG := benches/long.toml
 CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -24,10 +23,10 @@ benches/dac.vec: benches/dac_vec.tcl
 
 # SIMULATION
 typ: rtl
-	signoff sim $(LONG) txrun --corner tt
+	signoff sim $(CONFIG) txrun --corner tt
 
 corners: rtl
-	for corner in $(CORNERS); do signoff sim $(LONG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(CONFIG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
 
 test: rtl tcl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

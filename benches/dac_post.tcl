@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] .. tcl lahmeas.tcl]
 
 # CODE WINDOWS
-# codes change every 20 ns from 40 ns on; each is measured over its last 14 whole LO
-# cycles, ending 0.3 ns before the next change
+# codes change every 32 ns from 40 ns on; each is measured over its last 14 whole LO
+# cycles (15.3 ns), ending 0.3 ns before the next change, so 16.4 ns after its own
 set flo 915e6
 set cycles 14
 set settle 40e-9
-set step 20e-9
+set step 32e-9
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set data [lahmeas::read_wrdata [file join $folder dac.txt] {time v(rf)}]

@@ -37,11 +37,41 @@ adut [d_clk d_rst_n d_wake d_cmp d_txi4 d_txi3 d_txi2 d_txi1 d_txi0 d_txq4 d_txq
 + [d_done d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_sa d_sb d_az d_pin d_cclk
 + d_dip3 d_dip2 d_dip1 d_dip0 d_dim3 d_dim2 d_dim1 d_dim0 d_dqp3 d_dqp2 d_dqp1 d_dqp0 d_dqm3 d_dqm2 d_dqm1 d_dqm0] lah_ctrl_model
 .model lah_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lah_ctrl_cosim.vvp"] delay=100p
-aout [d_done d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_sa d_sb d_az d_pin d_cclk
+aout [d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_sa d_sb d_az d_pin d_cclk
 + d_dip3 d_dip2 d_dip1 d_dip0 d_dim3 d_dim2 d_dim1 d_dim0 d_dqp3 d_dqp2 d_dqp1 d_dqp0 d_dqm3 d_dqm2 d_dqm1 d_dqm0]
-+ [done t4 t3 t2 t1 t0 half sa sb az pin cclk
-+ dip3 dip2 dip1 dip0 dim3 dim2 dim1 dim0 dqp3 dqp2 dqp1 dqp0 dqm3 dqm2 dqm1 dqm0] to_analog
++ [b_t4 b_t3 b_t2 b_t1 b_t0 b_half b_sa b_sb b_az b_pin b_cclk
++ b_dip3 b_dip2 b_dip1 b_dip0 b_dim3 b_dim2 b_dim1 b_dim0 b_dqp3 b_dqp2 b_dqp1 b_dqp0 b_dqm3 b_dqm2 b_dqm1 b_dqm0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_lo} out_undef={vdd_lo/2} input_load=1f t_rise=100p t_fall=100p
+
+* OUTPUT DRIVERS
+* 100 ohm after each bridge, as from the static codes of the other benches
+ro_t4 b_t4 t4 100
+ro_t3 b_t3 t3 100
+ro_t2 b_t2 t2 100
+ro_t1 b_t1 t1 100
+ro_t0 b_t0 t0 100
+ro_half b_half half 100
+ro_sa b_sa sa 100
+ro_sb b_sb sb 100
+ro_az b_az az 100
+ro_pin b_pin pin 100
+ro_cclk b_cclk cclk 100
+ro_dip3 b_dip3 dip3 100
+ro_dip2 b_dip2 dip2 100
+ro_dip1 b_dip1 dip1 100
+ro_dip0 b_dip0 dip0 100
+ro_dim3 b_dim3 dim3 100
+ro_dim2 b_dim2 dim2 100
+ro_dim1 b_dim1 dim1 100
+ro_dim0 b_dim0 dim0 100
+ro_dqp3 b_dqp3 dqp3 100
+ro_dqp2 b_dqp2 dqp2 100
+ro_dqp1 b_dqp1 dqp1 100
+ro_dqp0 b_dqp0 dqp0 100
+ro_dqm3 b_dqm3 dqm3 100
+ro_dqm2 b_dqm2 dqm2 100
+ro_dqm1 b_dqm1 dqm1 100
+ro_dqm0 b_dqm0 dqm0 100
 adone [d_done d_wake] [done_bench wake_bench] to_analog
 
 .tran 10p 1506n 0 40p

@@ -27,13 +27,42 @@ xm4m outm g2m midm midm sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37
 * WELL DIODES
 * p-well to deep n-well sits across each FET (source to drain), the deep n-well to the
 * substrate hangs on its drain; tubs of 14 x 14.8 um inside 17 x 17.8 um of deep n-well
-xw3p np midp sky130_fd_pr__model__parasitic__diode_pw2dn area=207 perim=57.6 $ lower tub
-xd3p vss midp sky130_fd_pr__model__parasitic__diode_ps2dn area=303 perim=69.6 $ lower deep n-well
-xw4p midp outp sky130_fd_pr__model__parasitic__diode_pw2dn area=207 perim=57.6 $ upper tub
-xd4p vss outp sky130_fd_pr__model__parasitic__diode_ps2dn area=303 perim=69.6 $ upper deep n-well
-xw3m nm midm sky130_fd_pr__model__parasitic__diode_pw2dn area=207 perim=57.6 $ lower tub
-xd3m vss midm sky130_fd_pr__model__parasitic__diode_ps2dn area=303 perim=69.6 $ lower deep n-well
-xw4m midm outm sky130_fd_pr__model__parasitic__diode_pw2dn area=207 perim=57.6 $ upper tub
-xd4m vss outm sky130_fd_pr__model__parasitic__diode_ps2dn area=303 perim=69.6 $ upper deep n-well
+xw3p np midp lah_pw2dn area=207 perim=57.6 $ lower tub
+xd3p vss midp lah_ps2dn area=303 perim=69.6 $ lower deep n-well
+xw4p midp outp lah_pw2dn area=207 perim=57.6 $ upper tub
+xd4p vss outp lah_ps2dn area=303 perim=69.6 $ upper deep n-well
+xw3m nm midm lah_pw2dn area=207 perim=57.6 $ lower tub
+xd3m vss midm lah_ps2dn area=303 perim=69.6 $ lower deep n-well
+xw4m midm outm lah_pw2dn area=207 perim=57.6 $ upper tub
+xd4m vss outm lah_ps2dn area=303 perim=69.6 $ upper deep n-well
+
+* WELL DIODE MODELS
+* The kit's pw2dn and ps2dn models, copied without their series resistance and otherwise
+* unchanged, corner parameters included. The kit gives rs as 900e-12 over an area taken in
+* um2, which leaves about 4 pohm at these tubs, and its 1e11 S stamps make Newton wander on
+* the stack nodes at low codes. Junction capacitance, leakage and breakdown are kept.
+.subckt lah_pw2dn a c area=1 perim=1
+dpw a c pw2dn area={area} pj={perim}
+.model pw2dn d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
++ lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
+.ends lah_pw2dn
+
+.subckt lah_ps2dn a c area=1 perim=1
+dps a c ps2dn area={area} pj={perim}
+.model ps2dn d level=3 tlevc=1 area=1e12
++ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
++ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=6.1049e-017 jsw=8.1115e-016 n=1.0791 ik={2.08e-009/1e-12} ikr=0
++ bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=1.0 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
++ lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
+.ends lah_ps2dn
 
 .ends lah_stack
