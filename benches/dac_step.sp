@@ -33,7 +33,10 @@ xlo loip loim loqp loqm 0 lah_lo
 xiref iref 0 lah_iref
 xboard outp outm rf vdd 0 lah_board
 
-.tran 10p 120n 0 20p
+* The figure is a few microvolts across the 0.3 ohm feed, so this bench runs tighter than the
+* configuration: at reltol 1e-3, trtol 20 and 20 ps it read 0.16 % where these settings read 0.10 %.
+.option reltol=1e-4 trtol=7
+.tran 10p 120n 0 10p
 
 .control
 save v(xtx.sip) v(xtx.wip)

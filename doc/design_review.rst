@@ -23,22 +23,21 @@ First review
      - The preamp auto-zeroed with the holds connected, so every compare saw its own stored
        difference, the decisions disagreed and the search ended at 00000.
      - Input switches (pin) open during auto-zero, inputs tied to one reference at the hold level.
-     - decide at every corner (row decide_wrong). txrun prints the trim found, and is pending
-       for its run time.
+     - decide at every corner (row decide_wrong). txrun at every corner, with the trim found held
+       off both ends of its range (row cal_trim_found).
    * - R2
      - serious
      - Hold B tracked in the cycle its DAC switched, before the DAC gates and the drains had settled.
      - Eight-cycle bit with every sample one cycle after its switch, vbi and vbq buffered at 1 mA,
        a detector on outp - outm.
-     - dac_step at ss_cold (row dac_step_settle). txrun's cal_ns (row cal_time) is pending for its
-       run time.
+     - dac_step at ss_cold (row dac_step_settle). txrun's cal_ns at every corner (row cal_time).
    * - R3
      - serious
      - Only I+ against Q+ was searched, and short DAC units left the sign pairs 0.19 dB apart.
      - Units of 45 um2 of gate as separate instances, a code table for each DAC in the model, the
        worst of four sign pairs as the figure.
-     - txrun prints the worst sign pair (row tx_balance_typ), pending for its run time, and mc and
-       the cal row are pending with the model.
+     - txrun prints the worst sign pair (row tx_balance_typ at tt). mc and the cal row are pending
+       with the model.
    * - R4
      - serious
      - Truncating search plus noise left 0.006 dB of margin.
@@ -54,7 +53,7 @@ First review
      - serious
      - vg1 lagged a fast supply ramp and overstressed M3.
      - A compensated ladder, a MIM across every segment at equal RC.
-     - benches/ramp.sp is drafted and pending, because it stalls once the stack supply reaches 0 V.
+     - ramp at every corner with the supply ramping to 3.0 V (rows ramp_vds and ramp_vgd).
    * - R7
      - moderate
      - A synchronous reset left the outputs unknown until the first clock edge.
@@ -69,13 +68,14 @@ First review
      - moderate
      - A one-bin DFT over 18.3 LO cycles erred by up to 0.17 LSB.
      - Every code measured over its last 14 whole LO cycles.
-     - The tcltest cases of the fundamental on known sines at several phases. dac (rows dac_dnl
-       and dac_monotonic) is pending for its run time.
+     - The tcltest cases of the fundamental on known sines at several phases. dac at every corner
+       (rows dac_dnl and dac_monotonic).
    * - R10
      - moderate
      - Extracted runs and faults on long rows took CI to 66 minutes.
      - Faults aimed at short benches, the longest rows first.
-     - The signoff wall time in the CI log.
+     - The signoff wall time in the CI log, 10.5 minutes on 8 cores for the schematic with txrun
+       and dac at every corner.
 
 Second review
 -------------
@@ -118,3 +118,48 @@ Second review
      - A resistor-loaded differential pair with a tail source between the dividers and the
        followers.
      - envdet at every corner (row envdet_cm_rejection).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - F1
+     - serious
+     - txrun and dac ran over 50 CPU-minutes a corner. The kit's well diode models put about
+       4 pohm in series with each tub, and ngspice lowers trtol to 1 in any deck with an XSPICE
+       device.
+     - Copies of the two well diode models without rs in lah_stack, ``set xtrtol=20`` in the
+       configuration, 100 ohm after each bridge.
+     - txrun and dac at every corner inside CI, about 7 and 8.5 CPU-minutes a corner at tt.
+   * - F2
+     - serious
+     - DAC units of 45 um2 mismatch by about 0.76 % a unit, so the worst sign pair with a perfect
+       I+/Q+ trim reaches 0.092 dB.
+     - Units of about 100 um2, and the calibration budget rewritten from measured terms.
+     - Pending: make mc, a row on the worst sign pair over samples, and the cal row.
+   * - F3
+     - moderate
+     - The dac windows started 4.4 ns after each code change, so 0.07 LSB of the DNL figure was
+       settling.
+     - 32 ns a code, so each 14-cycle window starts 16.4 ns after its change.
+     - dac at every corner (rows dac_dnl and dac_monotonic).
+   * - F4
+     - moderate
+     - envdet and decide drive the drains with 0.76 V at every corner, while code 12 swings up to
+       0.91 V at ff_hot.
+     - Each corner drives its own code-12 amplitude.
+     - Pending.
+   * - F5
+     - moderate
+     - decide runs without mismatch, and the comparator offset over the preamp gain nears the
+       0.5 mV presets in the worst of 30 samples.
+     - decide with fixed-seed samples at ss_cold, and the band printed for each sample.
+     - Pending.

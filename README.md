@@ -29,28 +29,34 @@ here is extracted.
 
 | Figure (bench) | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
+| QPSK symbols sent wrong after the wake calibration (txrun) | 0 | 0 | 0 | 0 |
+| Wake to done, ns (txrun) | at most 1000 | 919.2 | 919.2 | 919.2 |
+| Trim code found (txrun) | 1 to 30 | 14 | 14 | 14 |
+| I/Q mismatch after calibration, worst sign pair, dB (txrun) | at most 0.2 at tt | 0.025 | 0.026 | 0.025 |
+| QPSK EVM after calibration, % (txrun) | | 0.12 | 0.14 | 0.16 |
 | Output power at full code and 2.4 V, dBm (pa) | at least 8 | 9.21 | 9.86 | 9.79 |
 | Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 23.1 | 24.0 | 22.3 |
-| Stack supply power at full code and 2.4 V, mW (pa) | | 36.1 | 40.3 | 42.8 |
-| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.0 | |
-| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.58 | 1.55 | 1.56 |
-| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.21 | 1.26 | 1.30 |
+| Stack supply power at full code and 2.4 V, mW (pa) | | 36.1 | 40.4 | 42.8 |
+| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.1 | |
+| Smallest code step of any DAC, LSB (dac) | at least 0 | 0.901 | 0.896 | 0.899 |
+| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.128 | 0.162 | 0.190 |
+| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.58 | 1.54 | 1.54 |
+| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.22 | 1.27 | 1.28 |
 | Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.01 | 1.11 |
-| Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.05 | 1.05 | 1.11 |
+| Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.05 | 1.06 | 1.11 |
+| Peak Vds of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 1.14 | 1.11 | 1.07 |
+| Peak Vgd of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 0.54 | 0.60 | 0.69 |
 | Wrong decisions, holds at +-0.5 and +-1 mV (decide) | 0 | 0 | 0 | 0 |
 | Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 35.6 | 48.5 | 50.7 |
-| DAC current 15 ns after a 0 to 12 step, error % (dac_step) | at most 0.3 | 0.076 | | |
+| DAC current 15 ns after a 0 to 12 step, error % (dac_step) | at most 0.3 | 0.099 | | |
 
-The whole-transmitter bench txrun (wake calibration, single-axis symbols and eight QPSK symbols
-with lah_ctrl in d_cosim) and the dac bench are built, but each ran over 50 CPU-minutes a
-corner without finishing in the clean-clone run, so their rows (tx_symbols, cal_time,
-tx_balance_typ, dac_monotonic, dac_dnl) have no figure yet and stand in `signoff/pending`.
-`make typ` runs txrun from `benches/long.toml`, which also holds dac, ramp and the block
-benches of the bias and LO blocks (trim, vb_step, lodrv, ladder), each run with `signoff sim
-benches/long.toml BENCH --corner CORNER`.
+txrun runs the whole transmitter for 1.5 us with lah_ctrl in d_cosim: reset, wake, the trim
+search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK symbols of 40 ns.
+In the same run each corner took about 7 CPU-minutes for txrun and 8.5 for dac, and the
+whole of `make test` took 10.5 minutes on 8 cores.
 
-The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.15 to 0.28 V for M4, 0.15 to
-0.24 V for M3, 0.18 V for the mixer and 0.22 V for the DAC units.
+The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.16 to 0.29 V for M4, 0.16 to
+0.24 V for M3, 0.18 V for the mixer and 0.21 to 0.23 V for the DAC units.
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run.
@@ -59,12 +65,14 @@ prints after every run.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun, from `benches/long.toml`) |
-| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
+| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, then `signoff run` on every configuration in `signoff/` |
 
-`make mc`, `make cal`, `make layout`, `make pex` and `make datasheet` stop with a message until
-their parts exist.
+Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER`. The block
+benches of the bias and LO blocks (trim, vb_step, lodrv, ladder) are in `benches/blocks.toml`
+and run the same way. `make mc`, `make cal`, `make layout`, `make pex` and `make datasheet`
+stop with a message until their parts exist.
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6 with tcllib,
 GNU make and patch, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`.

@@ -25,8 +25,8 @@ most of their time with one DAC or none switched on. stress_zero at tt needed mo
 ## Fix
 
 - lah_stack carries copies of the two well diode models without rs and otherwise unchanged,
-  with the kit's corner parameters. pa at tt moved by under 0.01 dB (9.856 against 9.86 dBm)
-  and stress_zero's largest Vds by under 1 mV.
+  with the kit's corner parameters. pa at tt read 9.856 dBm against 9.86 dBm before,
+  and stress_zero's figures agree with the earlier run to their two decimals.
 - `set xtrtol=20` in the configuration's start-up lines, so the bridge-driven benches run at
   the same trtol as the others. The log says "Override trtol to 20".
 - The bridges drive the transmitter's pins through 100 ohm, as the static codes of the other
@@ -44,6 +44,9 @@ Measured by `signoff sim` on the schematic at tt, with the CPU time of the whole
 |---|---|---|---|
 | txrun | 1506 ns | over 50 min, unfinished | 7.4 min |
 | dac (32 ns a code) | 2088 ns | over 50 min, unfinished (20 ns a code) | 8.8 min |
-| stress_zero | 80 ns | several minutes | 0.4 min |
+| stress_zero | 80 ns | not measured alone | 0.4 min |
+| ramp | 22.3 us | stalled at 511 ns (timestep too small as vdd reached 0 V) | 0.5 min |
 
-txrun and dac now run inside the configuration at every corner.
+The ramp bench had stalled once the stack supply reached 0 V and the stack nodes floated. With
+the well diodes' rs gone it ran to the end at every corner. txrun, dac and ramp now run inside
+the configuration at every corner.
