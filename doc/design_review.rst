@@ -74,7 +74,7 @@ First review
      - moderate
      - Extracted runs and faults on long rows took CI to 66 minutes.
      - Faults aimed at short benches, the longest rows first.
-     - The signoff wall time in the CI log, 10.5 minutes on 8 cores for the schematic with txrun
+     - The signoff wall time in the CI log, 9.7 minutes on 8 cores for the schematic with txrun
        and dac at every corner.
 
 Second review
