@@ -52,8 +52,8 @@ here is extracted.
 
 txrun runs the whole transmitter for 1.5 us with lah_ctrl in d_cosim: reset, wake, the trim
 search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK symbols of 40 ns.
-In the same run each corner took about 7 CPU-minutes for txrun and 8.5 for dac, and the
-whole of `make test` took 9.7 minutes on 8 cores.
+Run alone with `signoff sim`, txrun took 6.8 to 7.4 CPU-minutes a corner and dac 8.1 to
+8.8. The whole of `make test` took 9.7 minutes on 8 cores in the clean-clone run.
 
 The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.16 to 0.29 V for M4, 0.16 to
 0.24 V for M3, 0.18 V for the mixer and 0.21 to 0.23 V for the DAC units.
