@@ -122,6 +122,9 @@ Second review
 Review of the first cut
 -----------------------
 
+The figures of the failing cases are those of the review of the first cut. The runs in the last
+column are those of the clean-clone signoff run.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 10 40 30 25
@@ -138,7 +141,8 @@ Review of the first cut
        device.
      - Copies of the two well diode models without rs in lah_stack, ``set xtrtol=20`` in the
        configuration, 100 ohm after each bridge.
-     - txrun and dac at every corner inside CI, about 7 and 8.5 CPU-minutes a corner at tt.
+     - txrun and dac at every corner inside CI. Run alone with signoff sim they took 6.8 to 7.4
+       and 8.1 to 8.8 CPU-minutes a corner.
    * - F2
      - serious
      - DAC units of 45 um2 mismatch by about 0.76 % a unit, so the worst sign pair with a perfect

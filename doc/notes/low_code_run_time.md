@@ -25,8 +25,9 @@ most of their time with one DAC or none switched on. stress_zero at tt needed mo
 ## Fix
 
 - lah_stack carries copies of the two well diode models without rs and otherwise unchanged,
-  with the kit's corner parameters. pa at tt read 9.856 dBm against 9.86 dBm before,
-  and stress_zero's figures agree with the earlier run to their two decimals.
+  with the kit's corner parameters. pa at tt read 9.856 dBm (`signoff sim`,
+  schematic) against 9.86 dBm in the first cut's clean-clone signoff run, and stress_zero's
+  figures in the new clean-clone run agree with that run to their two decimals.
 - `set xtrtol=20` in the configuration's start-up lines, so the bridge-driven benches run at
   the same trtol as the others. The log says "Override trtol to 20".
 - The bridges drive the transmitter's pins through 100 ohm, as the static codes of the other
@@ -38,7 +39,8 @@ most of their time with one DAC or none switched on. stress_zero at tt needed mo
 
 ## Result
 
-Measured by `signoff sim` on the schematic at tt, with the CPU time of the whole run:
+After: measured by `signoff sim` on the schematic at tt, with the CPU time of the whole run.
+Before: the first cut's clean-clone signoff run, and for ramp a `signoff sim` run at tt.
 
 | Bench | Simulated | Before | After |
 |---|---|---|---|
@@ -48,5 +50,6 @@ Measured by `signoff sim` on the schematic at tt, with the CPU time of the whole
 | ramp | 22.3 us | stalled at 511 ns (timestep too small as vdd reached 0 V) | 0.5 min |
 
 The ramp bench had stalled once the stack supply reached 0 V and the stack nodes floated. With
-the well diodes' rs gone it ran to the end at every corner. txrun, dac and ramp now run inside
+the well diodes' rs gone it ran to the end at every corner, in `signoff sim` and in the
+clean-clone signoff run. txrun, dac and ramp now run inside
 the configuration at every corner.
