@@ -39,13 +39,13 @@ xboard outp outm rf vdd 0 lah_board
 .tran 10p 120n 0 10p
 
 .control
-save v(xtx.sip) v(xtx.wip)
+save v(xtx.xcore.sip) v(xtx.wip)
 run
 
 * DAC current through its 0.3 ohm feed to the mixer over three LO cycles centred 15 ns
 * after the step, against the last 30 cycles. Fewer cycles read the board's own slow
 * ringing (DC blocks against the feed inductors) as DAC error.
-let idac = (v(xtx.sip) - v(xtx.wip))/0.3
+let idac = (v(xtx.xcore.sip) - v(xtx.wip))/0.3
 let tcycle = 1/915e6
 let ta = 35n - 1.5*tcycle
 let tb = 35n + 1.5*tcycle

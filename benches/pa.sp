@@ -34,7 +34,7 @@ bsi si 0 v=v(rf)*sin(2*3.14159265359*flo*time)
 .tran 10p 150n 0 40p
 
 .control
-save v(rf) v(ci) v(si) i(vsup) i(vlo) v(vdd) v(vdd_lo) v(xtx.wop) v(xtx.wom) v(xtx.xstack.midp) v(xtx.xstack.midm) v(xtx.np) v(xtx.nm) v(xtx.xstack.g1p) v(xtx.xstack.g1m) v(xtx.xstack.g2p) v(xtx.xstack.g2m) v(xtx.sip) v(xtx.sim) v(xtx.sqp) v(xtx.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+save v(rf) v(ci) v(si) i(vsup) i(vlo) v(vdd) v(vdd_lo) v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 run
 
 * steady state over the last 50 whole LO cycles
@@ -61,6 +61,6 @@ let idc_stack_ma = -1e3*isup
 echo "idc_stack_ma = $&idc_stack_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.xstack.midp) v(xtx.xstack.midm) v(xtx.np) v(xtx.nm) v(xtx.xstack.g1p) v(xtx.xstack.g1m) v(xtx.xstack.g2p) v(xtx.xstack.g2m) v(xtx.sip) v(xtx.sim) v(xtx.sqp) v(xtx.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 .endc
 .end

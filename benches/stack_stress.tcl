@@ -3,22 +3,22 @@ source [file join [file dirname [info script]] .. tcl lahmeas.tcl]
 # STACK FETS
 # name drain gate source; off DAC units hold their gates at vss, the worst case for Vgd
 set fets {
-    {m4p v(xtx.wop) v(xtx.xstack.g2p) v(xtx.xstack.midp)}
-    {m4m v(xtx.wom) v(xtx.xstack.g2m) v(xtx.xstack.midm)}
-    {m3p v(xtx.xstack.midp) v(xtx.xstack.g1p) v(xtx.np)}
-    {m3m v(xtx.xstack.midm) v(xtx.xstack.g1m) v(xtx.nm)}
-    {mix_ip_p v(xtx.np) v(xtx.gip) v(xtx.sip)}
-    {mix_ip_m v(xtx.nm) v(xtx.gim) v(xtx.sip)}
-    {mix_im_p v(xtx.np) v(xtx.gim) v(xtx.sim)}
-    {mix_im_m v(xtx.nm) v(xtx.gip) v(xtx.sim)}
-    {mix_qp_p v(xtx.np) v(xtx.gqp) v(xtx.sqp)}
-    {mix_qp_m v(xtx.nm) v(xtx.gqm) v(xtx.sqp)}
-    {mix_qm_p v(xtx.np) v(xtx.gqm) v(xtx.sqm)}
-    {mix_qm_m v(xtx.nm) v(xtx.gqp) v(xtx.sqm)}
-    {dac_ip v(xtx.sip) 0 0}
-    {dac_im v(xtx.sim) 0 0}
-    {dac_qp v(xtx.sqp) 0 0}
-    {dac_qm v(xtx.sqm) 0 0}
+    {m4p v(xtx.wop) v(xtx.xcore.xstack.g2p) v(xtx.midp)}
+    {m4m v(xtx.wom) v(xtx.xcore.xstack.g2m) v(xtx.midm)}
+    {m3p v(xtx.midp) v(xtx.xcore.xstack.g1p) v(xtx.np)}
+    {m3m v(xtx.midm) v(xtx.xcore.xstack.g1m) v(xtx.nm)}
+    {mix_ip_p v(xtx.np) v(xtx.gip) v(xtx.xcore.sip)}
+    {mix_ip_m v(xtx.nm) v(xtx.gim) v(xtx.xcore.sip)}
+    {mix_im_p v(xtx.np) v(xtx.gim) v(xtx.xcore.sim)}
+    {mix_im_m v(xtx.nm) v(xtx.gip) v(xtx.xcore.sim)}
+    {mix_qp_p v(xtx.np) v(xtx.gqp) v(xtx.xcore.sqp)}
+    {mix_qp_m v(xtx.nm) v(xtx.gqm) v(xtx.xcore.sqp)}
+    {mix_qm_p v(xtx.np) v(xtx.gqm) v(xtx.xcore.sqm)}
+    {mix_qm_m v(xtx.nm) v(xtx.gqp) v(xtx.xcore.sqm)}
+    {dac_ip v(xtx.xcore.sip) 0 0}
+    {dac_im v(xtx.xcore.sim) 0 0}
+    {dac_qp v(xtx.xcore.sqp) 0 0}
+    {dac_qm v(xtx.xcore.sqm) 0 0}
 }
 
 set from [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0.0}]
@@ -37,12 +37,12 @@ puts "worst Vds on [dict get $result vds_max_fet], worst Vgd on [dict get $resul
 if {[llength $argv] > 0} {
     foreach side {p m} {
         set k [lahmeas::lowest_sample $data v(xtx.wo$side) $from]
-        foreach node [list wo$side xstack.mid$side n$side sip sqp] {
+        foreach node [list wo$side mid$side n$side xcore.sip xcore.sqp] {
             set v($node) [lindex [lahmeas::column $data v(xtx.$node)] $k]
         }
-        puts [format "vds_trough_m4%s_v = %.4f" $side [expr {$v(wo$side) - $v(xstack.mid$side)}]]
-        puts [format "vds_trough_m3%s_v = %.4f" $side [expr {$v(xstack.mid$side) - $v(n$side)}]]
-        puts [format "vds_trough_mixer%s_v = %.4f" $side [expr {$v(n$side) - max($v(sip), $v(sqp))}]]
-        puts [format "vds_trough_dac%s_v = %.4f" $side [expr {min($v(sip), $v(sqp))}]]
+        puts [format "vds_trough_m4%s_v = %.4f" $side [expr {$v(wo$side) - $v(mid$side)}]]
+        puts [format "vds_trough_m3%s_v = %.4f" $side [expr {$v(mid$side) - $v(n$side)}]]
+        puts [format "vds_trough_mixer%s_v = %.4f" $side [expr {$v(n$side) - max($v(xcore.sip), $v(xcore.sqp))}]]
+        puts [format "vds_trough_dac%s_v = %.4f" $side [expr {min($v(xcore.sip), $v(xcore.sqp))}]]
     }
 }

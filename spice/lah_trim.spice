@@ -19,7 +19,7 @@ XP4 topq rref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=720 l=2 nf=72 ad=104.4 as=
 XP5 ci pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=54 $ 54 units, 84 with the feed
 XP6 ci pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a tenth of a unit
 XP7 ndi vss ci vdd_lo sky130_fd_pr__pfet_01v8 w=68.04 l=0.15 nf=6 ad=9.8658 as=13.1544 pd=69.78 ps=93.04 $ always on, 1.26 um a unit like the trim switches
-XN6 ndi ndi vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=3 ad=7.25 as=7.25 pd=51.16 ps=51.16 $ three 12.5 um fingers, a sixth narrower than half a unit, because a DAC drain sits near 0.35 V and this one at its gate
+XN6 ndi ndi vss vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.75 nf=3 ad=10.875 as=10.875 pd=76.16 ps=76.16 $ three 18.75 um fingers at the unit's length, a sixth narrower than half a unit, because a DAC drain sits near 0.35 V and this one at its gate
 XN7 topi topi ndi ndi sky130_fd_pr__nfet_01v8 w=189 l=0.5 nf=18 ad=27.405 as=30.45 pd=194.22 ps=215.8 $ 90 uA, 5 % wider than the follower ratio to centre its offset
 XN8 vdd_lo topi vbi vbi sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 1 mA at 0.5 uA/um keeps topi low
 XC1 topi ndi sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, enough to damp the recovery of topi
@@ -27,7 +27,7 @@ XC1 topi ndi sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, enough to damp the r
 * Q SIDE
 XP8 cq pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=40 $ 40 units, 70 with the feed
 XP9 ndq vss cq vdd_lo sky130_fd_pr__pfet_01v8 w=50.4 l=0.15 nf=4 ad=7.308 as=10.962 pd=51.56 ps=77.34 $ always on, 1.26 um a unit like the trim switches
-XN9 ndq ndq vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.5 nf=3 ad=7.25 as=7.25 pd=51.16 ps=51.16 $ as the I diode, 210 to 305 uA
+XN9 ndq ndq vss vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.75 nf=3 ad=10.875 as=10.875 pd=76.16 ps=76.16 $ as the I diode, 210 to 305 uA
 XN10 topq topq ndq ndq sky130_fd_pr__nfet_01v8 w=189 l=0.5 nf=18 ad=27.405 as=30.45 pd=194.22 ps=215.8 $ 90 uA, 5 % wider than the follower ratio to centre its offset
 XN11 vdd_lo topq vbq vbq sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 1 mA at 0.5 uA/um keeps topq low
 XC2 topq ndq sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, enough to damp the recovery of topq
