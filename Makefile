@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tcl typ corners test mc cal layout pex datasheet clean
+.PHONY: all rtl tcl typ corners crossed accuracy test mc cal layout pex datasheet clean
 
 all: rtl
 
@@ -28,11 +28,65 @@ typ: rtl
 corners: rtl
 	for corner in $(CORNERS); do signoff sim $(CONFIG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
 
-test: rtl tcl
+# CROSSED CORNERS
+# each block's shortest bench once at the crossings that the locked corners leave out, with tt
+# beside them for reference
+CROSSED_CORNERS := tt ss_hot ff_cold sf fs ff_rc_high
+CROSSED_BENCHES := ladder lodrv trim pa stress_zero envdet decide
+CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
+
+crossed: $(CROSSED_LOGS)
+	tclsh benches/crossed.tcl $(CROSSED_LOGS) > doc/corners.md
+
+build/crossed/%.log:
+	mkdir -p $(dir $@)
+	status=0; signoff sim benches/crossed.toml $(notdir $*) --samples 0 --corner $(patsubst %/,%,$(dir $*)) \
+	  --out build/crossed/$*.run > $@.part 2>&1 || status=$$?; echo "exit status $$status" >> $@.part
+	mv $@.part $@
+
+# ACCURACY
+# pa, dac and txrun once at tt with trtol 7 and a 10 ps maximum step, beside the configuration's settings
+ACCURACY := build/accuracy
+
+accuracy: rtl
+	tclsh benches/accuracy.tcl
+	signoff sim $(ACCURACY)/accuracy.toml pa_tight --corner tt --at vdd=2.4,3.0 --out $(ACCURACY)/pa_tight > $(ACCURACY)/pa_tight.log 2>&1
+	signoff sim $(CONFIG) pa --corner tt --out $(ACCURACY)/pa > $(ACCURACY)/pa.log 2>&1
+	signoff sim $(ACCURACY)/accuracy.toml dac_tight --corner tt --out $(ACCURACY)/dac_tight > $(ACCURACY)/dac_tight.log 2>&1
+	signoff sim $(CONFIG) dac --corner tt --out $(ACCURACY)/dac > $(ACCURACY)/dac.log 2>&1
+	signoff sim $(ACCURACY)/accuracy.toml txrun_tight --corner tt --out $(ACCURACY)/txrun_tight > $(ACCURACY)/txrun_tight.log 2>&1
+	signoff sim $(CONFIG) txrun --corner tt --out $(ACCURACY)/txrun > $(ACCURACY)/txrun.log 2>&1
+
+test: rtl tcl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds build/layout
+	rm -f build/gds/lah_core.gds
+	cd build/layout && $(MAGIC) ../../layout/lah_core.tcl < /dev/null > magic.log 2>&1
+	grep "^lah_core:" build/layout/magic.log
+	test -s build/gds/lah_core.gds
+
+pex: layout
+	signoff extract signoff/lah_core.toml lah_core
+	signoff sim signoff/lah_core.toml pa --corner tt --out build/layout/pa_core
+	signoff sim $(CONFIG) pa --corner tt --out build/layout/pa_lahstack
+
+# MISMATCH
+SEEDS := 30
+
+mc:
+	rm -rf build/mc/run
+	status=0; \
+	signoff sim benches/mc.toml mc_dac mc_detector --corner ss_cold --samples $(SEEDS) -j 3 --out build/mc/run || status=1; \
+	tclsh tcl/mc_report.tcl build/mc/run $(SEEDS) doc/mc.md || status=1; \
+	exit $$status
+
 # NOT BUILT YET
-mc cal layout pex datasheet:
+cal datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

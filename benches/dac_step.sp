@@ -1,4 +1,4 @@
-dac_step: I+ DAC current 15 ns after a 0 to 12 step, through the trim buffer
+dac_step: I+ DAC output 15 ns after a 0 to 12 step, through the trim buffer
 .include $ROOT/spice/lah_tx.spice
 .include $ROOT/benches/lah_bench.spice
 
@@ -33,28 +33,32 @@ xlo loip loim loqp loqm 0 lah_lo
 xiref iref 0 lah_iref
 xboard outp outm rf vdd 0 lah_board
 
-* The figure is a few microvolts across the 0.3 ohm feed, so this bench runs tighter than the
-* configuration: at reltol 1e-3, trtol 20 and 20 ps it read 0.16 % where these settings read 0.10 %.
+* The figure is parts in ten thousand of the output amplitude, so this bench keeps tighter
+* tolerances than the configuration (reltol 1e-4, trtol 7 and a 10 ps step).
 .option reltol=1e-4 trtol=7
 .tran 10p 120n 0 10p
 
 .control
-save v(xtx.xcore.sip) v(xtx.wip)
+save v(rf)
 run
 
-* DAC current through its 0.3 ohm feed to the mixer over three LO cycles centred 15 ns
-* after the step, against the last 30 cycles. Fewer cycles read the board's own slow
-* ringing (DC blocks against the feed inductors) as DAC error.
-let idac = (v(xtx.xcore.sip) - v(xtx.wip))/0.3
+* 915 MHz amplitude at the output over three LO cycles centred 15 ns after the step, against
+* the last 30 cycles
 let tcycle = 1/915e6
+let ci = v(rf)*cos(2*pi*915e6*time)
+let si = v(rf)*sin(2*pi*915e6*time)
 let ta = 35n - 1.5*tcycle
 let tb = 35n + 1.5*tcycle
 let tc = 120n - 30*tcycle
-meas tran i_at15 avg idac from=$&ta to=$&tb
-meas tran i_final avg idac from=$&tc to=120n
-let error_pct = 100*abs(i_at15 - i_final)/abs(i_final)
-let final_ma = 1e3*abs(i_final)
+meas tran ci_at15 integ ci from=$&ta to=$&tb
+meas tran si_at15 integ si from=$&ta to=$&tb
+meas tran ci_final integ ci from=$&tc to=120n
+meas tran si_final integ si from=$&tc to=120n
+let a_at15 = 2*sqrt(ci_at15^2 + si_at15^2)/(tb - ta)
+let a_final = 2*sqrt(ci_final^2 + si_final^2)/(120n - tc)
+let error_pct = 100*abs(a_at15 - a_final)/a_final
+let final_mv = 1e3*a_final
 echo "error_pct = $&error_pct"
-echo "final_ma = $&final_ma"
+echo "final_mv = $&final_mv"
 .endc
 .end

@@ -1,7 +1,8 @@
 lah_envdet, lah_preamp and lah_sacmp deciding preset hold differences of 0.5 and 1 mV
 
 .param flo = 915meg
-.param a12 = 0.76
+* a12, the code-12 drain amplitude a side, from the transmitter run of benches/detector.tcl
+.include code12.inc
 .param track = 1
 .param compare = 0
 .param hold = 0.4
@@ -87,6 +88,8 @@ foreach size 500 1000
     let qbend = -1
     meas tran qend find v(q) at=80n
     meas tran qbend find v(qb) at=80n
+    * A wrong decision never crosses, so the delay keeps the cycle edge and the miss counts once.
+    let qcross = 70.05e-9
     meas tran qcross when v(q)=$supply/2 cross=1 td=70n
     meas tran outp_at find v(cmpp) at=70n
     meas tran outm_at find v(cmpm) at=70n
@@ -123,6 +126,34 @@ echo "preamp_gain = $&preamp_gain"
 echo "residual_uv = $&residual_uv"
 echo "decision_delay_ns = $delay_max"
 echo "power_chain_mw = $&power_chain_mw"
+set residual_kept = "$&residual_uv"
+
+* FLIP POINT
+* Bisection on A minus B between -1 and +1 mV, seven steps to 16 uV. The decision turns
+* where A minus B plus the residual meets the comparator's offset over the preamp gain.
+set flip_low = -1000
+set flip_high = 1000
+repeat 7
+  let flip_mid = ($flip_low + $flip_high)/2
+  set flip_try = "$&flip_mid"
+  let delta_v = flip_mid*1e-6
+  let qinit = $supply*(delta_v lt 0)
+  alterparam delta = $&delta_v
+  alterparam qstart = $&qinit
+  reset
+  tran 10p 85n 0 10p
+  let qend = -1
+  meas tran qend find v(q) at=80n
+  if qend gt $supply/2
+    set flip_high = "$flip_try"
+  else
+    set flip_low = "$flip_try"
+  end
+end
+let flip_uv = ($flip_low + $flip_high)/2
+let comparator_uv = flip_uv + $residual_kept
+echo "flip_uv = $&flip_uv"
+echo "comparator_uv = $&comparator_uv"
 .endc
 
 .end

@@ -1,7 +1,8 @@
 lah_envdet detector gain, common-mode rejection and hold settling at the code-12 level
 
 .param flo = 915meg
-.param a12 = 0.76
+* a12, the code-12 drain amplitude a side, from the transmitter run of benches/detector.tcl
+.include code12.inc
 .param aup = {a12*10**(0.5/20)}
 .param adown = {a12*10**(-0.5/20)}
 .param aq = {a12*10**(-0.2/20)}

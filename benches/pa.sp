@@ -1,5 +1,11 @@
 pa: full code, steady state, output power and drain efficiency
 .include $ROOT/spice/lah_tx.spice
+.include $ROOT/spice/lah_ladder.spice
+.include $ROOT/spice/lah_trim.spice
+.include $ROOT/spice/lah_lodrv.spice
+.include $ROOT/spice/lah_envdet.spice
+.include $ROOT/spice/lah_preamp.spice
+.include $ROOT/spice/lah_sacmp.spice
 .include $ROOT/benches/lah_bench.spice
 .param flo=915e6
 
@@ -34,7 +40,7 @@ bsi si 0 v=v(rf)*sin(2*3.14159265359*flo*time)
 .tran 10p 150n 0 40p
 
 .control
-save v(rf) v(ci) v(si) i(vsup) i(vlo) v(vdd) v(vdd_lo) v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+save v(rf) v(ci) v(si) i(vsup) i(vlo) v(vdd) v(vdd_lo) v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.g1p) v(xtx.xcore.g1m) v(xtx.xcore.g2p) v(xtx.xcore.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 run
 
 * steady state over the last 50 whole LO cycles
@@ -61,6 +67,6 @@ let idc_stack_ma = -1e3*isup
 echo "idc_stack_ma = $&idc_stack_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.g1p) v(xtx.xcore.g1m) v(xtx.xcore.g2p) v(xtx.xcore.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 .endc
 .end

@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] .. tcl lahmeas.tcl]
 # STACK FETS
 # name drain gate source; off DAC units hold their gates at vss, the worst case for Vgd
 set fets {
-    {m4p v(xtx.wop) v(xtx.xcore.xstack.g2p) v(xtx.midp)}
-    {m4m v(xtx.wom) v(xtx.xcore.xstack.g2m) v(xtx.midm)}
-    {m3p v(xtx.midp) v(xtx.xcore.xstack.g1p) v(xtx.np)}
-    {m3m v(xtx.midm) v(xtx.xcore.xstack.g1m) v(xtx.nm)}
+    {m4p v(xtx.wop) v(xtx.xcore.g2p) v(xtx.midp)}
+    {m4m v(xtx.wom) v(xtx.xcore.g2m) v(xtx.midm)}
+    {m3p v(xtx.midp) v(xtx.xcore.g1p) v(xtx.np)}
+    {m3m v(xtx.midm) v(xtx.xcore.g1m) v(xtx.nm)}
     {mix_ip_p v(xtx.np) v(xtx.gip) v(xtx.xcore.sip)}
     {mix_ip_m v(xtx.nm) v(xtx.gim) v(xtx.xcore.sip)}
     {mix_im_p v(xtx.np) v(xtx.gim) v(xtx.xcore.sim)}

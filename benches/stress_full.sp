@@ -30,12 +30,12 @@ xboard outp outm rf vdd 0 lah_board
 .tran 10p 150n 0 40p
 
 .control
-save v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+save v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.g1p) v(xtx.xcore.g1m) v(xtx.xcore.g2p) v(xtx.xcore.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 run
 
 * peaks over the whole run, start-up included
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.xstack.g1p) v(xtx.xcore.xstack.g1m) v(xtx.xcore.xstack.g2p) v(xtx.xcore.xstack.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
+wrdata stress.txt v(xtx.wop) v(xtx.wom) v(xtx.midp) v(xtx.midm) v(xtx.np) v(xtx.nm) v(xtx.xcore.g1p) v(xtx.xcore.g1m) v(xtx.xcore.g2p) v(xtx.xcore.g2m) v(xtx.xcore.sip) v(xtx.xcore.sim) v(xtx.xcore.sqp) v(xtx.xcore.sqm) v(xtx.gip) v(xtx.gim) v(xtx.gqp) v(xtx.gqm)
 .endc
 .end

@@ -30,10 +30,10 @@ vdi di 0 0.35
 vdq dq 0 0.35
 xtgni vbi vdd_lo gi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgpi vbi 0 gi vdd_lo sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xui di gi 0 0 sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=17.4 pd=92.61 ps=123.48
+xui di gi 0 0 sky130_fd_pr__nfet_01v8 w=135 l=0.75 nf=6 ad=19.575 as=26.1 pd=136.74 ps=182.32
 xtgnq vbq vdd_lo gq 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtgpq vbq 0 gq vdd_lo sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xuq dq gq 0 0 sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=17.4 pd=92.61 ps=123.48
+xuq dq gq 0 0 sky130_fd_pr__nfet_01v8 w=135 l=0.75 nf=6 ad=19.575 as=26.1 pd=136.74 ps=182.32
 
 .control
 save vbi vdd_lo vdi#branch vdq#branch vsup#branch xdut.ndi

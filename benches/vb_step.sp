@@ -33,7 +33,7 @@ xoffp off on vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=1
 xtgn vb on g vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xtgp vb off g vdd_lo sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xpd g off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu d g vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=6 ad=13.05 as=17.4 pd=92.61 ps=123.48
+xu d g vss vss sky130_fd_pr__nfet_01v8 w=135 l=0.75 nf=6 ad=19.575 as=26.1 pd=136.74 ps=182.32
 .ends
 vd dd 0 0.35
 xu1 vbi g1 on off dd vdd_lo 0 unitcell
@@ -51,8 +51,8 @@ xu12 vbi g12 on off dd vdd_lo 0 unitcell
 
 * KEEP-ALIVE UNITS OF THE I+ AND I- DACS
 vka dka 0 0.35
-xka1 dka vbi 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-xka2 dka vbi 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xka1 dka vbi 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.75 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
+xka2 dka vbi 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.75 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
 
 .control
 save vbi vd#branch vka#branch

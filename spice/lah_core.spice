@@ -15,7 +15,7 @@ xdac_qm sqm vbq dqm0 dqm1 dqm2 dqm3 vdd_lo vss lah_dac4
 
 * MIXER AND STACK
 xmixer sip sim sqp sqm gip gim gqp gqm np nm vss lah_mixer
-xstack np nm midp midm outp outm vg1 vg2 vss lah_stack
+xstack np nm midp midm outp outm vg1 vg2 g1p g1m g2p g2m vss lah_stack
 
 .ends lah_core
 
@@ -36,18 +36,21 @@ xd3p b3n b3 vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * transmission gate from vb and a pull-down to vss, scaled with the units on each line so
 * every line settles in about the same time. The pass devices are low-Vt because near
 * vb = 0.8 V at ss_cold the standard ones, with 0.8 V of source-body bias, fall into weak
-* inversion and the line crawls the last 20 mV (dac_step read 24 % short at 15 ns).
-xs0n vb b0 g0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 pF line, tau well under 1 ns
-xs0p vb b0n g0 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps near vb = 0.8 V at ss
+* inversion and the line crawls the last 20 mV (dac_step read 24 % short at 15 ns). They are
+* 2.25 times as wide as for the 45 um2 units, the ratio of the unit gate areas. At the old
+* widths the lines still trailed the overshoot of vb 15 ns after a step, and dac_step read
+* the output 0.87 % high.
+xs0n vb b0 g0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 0.9 pF line, tau well under 1 ns
+xs0p vb b0n g0 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ helps near vb = 0.8 V at ss
 xs0d g0 b0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-down
-xs1n vb b1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
-xs1p vb b1n g1 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
+xs1n vb b1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
+xs1p vb b1n g1 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
 xs1d g1 b1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
-xs2n vb b2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
-xs2p vb b2n g2 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
+xs2n vb b2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
+xs2p vb b2n g2 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
 xs2d g2 b2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units
-xs3n vb b3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 units
-xs3p vb b3n g3 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 units
+xs3n vb b3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 8 units
+xs3p vb b3n g3 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ 8 units
 xs3d g3 b3n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
 
 * KEEP-ALIVE
@@ -94,7 +97,7 @@ xqm_m nm loqp dqm vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9 as=15.7 
 
 .ends lah_mixer
 
-.subckt lah_stack np nm midp midm outp outm vg1 vg2 vss
+.subckt lah_stack np nm midp midm outp outm vg1 vg2 g1p g1m g2p g2m vss
 
 * GATE FEEDS
 * 4.4 kohm against the gate MIM gives under 2 ns, short against a 100 ns supply ramp,

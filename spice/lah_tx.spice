@@ -44,15 +44,15 @@ cw_pm pm vss 5f
 * STACK WELL DIODES
 * The drawn core's extraction gives no p-well to deep n-well diode, so they hang here on its
 * ports. p-well to deep n-well sits across each stacked FET (source to drain), the deep n-well
-* to the substrate on its drain; tubs of 14 x 14.8 um inside 17 x 17.8 um of deep n-well
-xw3p np midp lah_pw2dn area=207 perim=57.6 $ lower tub
-xd3p vss midp lah_ps2dn area=303 perim=69.6 $ lower deep n-well
-xw4p midp wop lah_pw2dn area=207 perim=57.6 $ upper tub
-xd4p vss wop lah_ps2dn area=303 perim=69.6 $ upper deep n-well
-xw3m nm midm lah_pw2dn area=207 perim=57.6 $ lower tub
-xd3m vss midm lah_ps2dn area=303 perim=69.6 $ lower deep n-well
-xw4m midm wom lah_pw2dn area=207 perim=57.6 $ upper tub
-xd4m vss wom lah_ps2dn area=303 perim=69.6 $ upper deep n-well
+* to the substrate on its drain; tubs of 13.9 x 12.8 um inside 16.0 x 14.9 um of deep n-well, as drawn
+xw3p np midp lah_pw2dn area=178 perim=53.4 $ lower tub
+xd3p vss midp lah_ps2dn area=238 perim=61.8 $ lower deep n-well
+xw4p midp wop lah_pw2dn area=178 perim=53.4 $ upper tub
+xd4p vss wop lah_ps2dn area=238 perim=61.8 $ upper deep n-well
+xw3m nm midm lah_pw2dn area=178 perim=53.4 $ lower tub
+xd3m vss midm lah_ps2dn area=238 perim=61.8 $ lower deep n-well
+xw4m midm wom lah_pw2dn area=178 perim=53.4 $ upper tub
+xd4m vss wom lah_ps2dn area=238 perim=61.8 $ upper deep n-well
 
 * WELL DIODE MODELS
 * The kit's pw2dn and ps2dn models, copied without their series resistance and otherwise

@@ -1,0 +1,1 @@
+* schematic stand-in for the netlist test
