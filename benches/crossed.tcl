@@ -98,7 +98,7 @@ foreach name $row_names {
                     regexp {^(\S+ \S+)} $rest -> rest
                     set word [lindex [split $state] 0]
                     if {$word ne "met"} {
-                        lappend missed "$name at $corner: $state"
+                        lappend missed "$name at $corner: $word, $rest ([dict get $runs $corner $bench netlist])"
                     }
                     lappend parts "$rest ($word)"
                 }

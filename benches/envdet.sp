@@ -1,6 +1,10 @@
 lah_envdet detector gain, common-mode rejection and hold settling at the code-12 level
 
 .param flo = 915meg
+
+* The sink gates sit behind a 60 kHz filter, so a nA of solver error there reads as hold
+* settling. The deck tightens abstol and vntol against the configuration's.
+.option abstol=1e-12 vntol=1e-7
 * a12, the code-12 drain amplitude a side, from the transmitter run of benches/detector.tcl
 .include code12.inc
 .param aup = {a12*10**(0.5/20)}

@@ -94,9 +94,11 @@ Second review
      - Output power, efficiency, the stress rows, monotonicity and DNL must hold extracted, yet a
        configuration of kind models judges schematics, and 6 ohm of drawn metal a side costs about
        3 points of efficiency at ss_cold.
-     - A configuration of kind analog for the drawn core with pa, stress_full, stress_zero and dac
-       on its extracted netlist, counted in the CI time.
-     - Pending with the drawn core. lah_tx carries 0.5 ohm and 80 fF a drain until then.
+     - lah_core is drawn and listed with its layout, so every bench of signoff/lahstack.toml
+       simulates its extracted netlist. signoff/lah_core.toml, of kind analog, holds DRC, LVS and
+       drain efficiency on it.
+     - Every row of both configurations in CI. The extraction is capacitance only, so the drawn
+       metal's resistance is not in the figures (Layout of the RF core).
    * - S2
      - serious
      - The preamp's input switches opened right after I was tracked, so the opening charge always
@@ -147,8 +149,11 @@ column are those of the clean-clone signoff run.
      - serious
      - DAC units of 45 um2 mismatch by about 0.76 % a unit, so the worst sign pair with a perfect
        I+/Q+ trim reaches 0.092 dB.
-     - Units of about 100 um2, and the calibration budget rewritten from measured terms.
-     - Pending: make mc, a row on the worst sign pair over samples, and the cal row.
+     - Units of 101 um2 (135 x 0.75 um) with gate switches 2.25 times as wide, and the
+       calibration budget rewritten from measured terms (Calibration budget).
+     - make mc SEEDS=30 on the schematic: worst untrimmed sign pair 0.035 dB, 0.050 dB with a
+       perfect trim (Mismatch at the slow, cold corner). Row dac_sign_pair with 10 samples at
+       ss_cold in CI. The cal row is pending with the model.
    * - F3
      - moderate
      - The dac windows started 4.4 ns after each code change, so 0.07 LSB of the DNL figure was
@@ -159,11 +164,16 @@ column are those of the clean-clone signoff run.
      - moderate
      - envdet and decide drive the drains with 0.76 V at every corner, while code 12 swings up to
        0.91 V at ff_hot.
-     - Each corner drives its own code-12 amplitude.
-     - Pending.
+     - Both benches first run the whole transmitter at I+ code 12 for 80 ns at their own corner
+       and sample, and drive the drains with the amplitude it gives (0.80 V at ss_cold, 0.90 V at
+       tt, 0.94 V at ff_hot).
+     - envdet and decide at every corner (rows envdet_cm_rejection, decide_wrong).
    * - F5
      - moderate
      - decide runs without mismatch, and the comparator offset over the preamp gain nears the
        0.5 mV presets in the worst of 30 samples.
-     - decide with fixed-seed samples at ss_cold, and the band printed for each sample.
-     - Pending.
+     - decide with fixed-seed samples at ss_cold. A bisection on the hold difference prints each
+       sample's flip point and its comparator offset over the preamp gain (comparator_uv).
+     - Row decide_wrong_mismatch, 10 samples at ss_cold. At the slow, hot crossing one sample of
+       ten decided wrong, which stays on the pending list (Comparator offset at the slow, hot
+       crossing).

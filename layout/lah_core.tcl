@@ -855,7 +855,7 @@ proc draw_quad {cx outer s0 s2 gate_even gate_odd} {
         rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.06}] [expr {$x + 0.145}] [expr {$y2 + 0.06}]
         rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
-    rect m2 -15.6 1.75 15.6 2.95
+    rect m2 -15.6 1.75 15.6 2.86
     rect m2 -15.6 0.2 15.6 1.45
     rect m2 -15.6 -1.45 15.6 -0.2
     rect m2 -15.6 -2.95 15.6 -1.75
@@ -863,8 +863,26 @@ proc draw_quad {cx outer s0 s2 gate_even gate_odd} {
     # np up on m2, nm up on m3
     lassign $::band_np np_bottom np_top
     lassign $::band_nm nm_bottom nm_top
-    rect m2 -15.6 2.95 15.6 [expr {$np_top - $::mixer_y}]
+    rect m2 -15.6 4.55 15.6 [expr {$np_top - $::mixer_y}]
     rect via2 -15.3 0.4 15.3 1.25
+
+    # Over the odd gate bar the m2 alternates between np risers and nm pads tied to the m3
+    # sheet, so that this LO phase couples to both drains alike. A plain np sheet here put
+    # 4 fF more on np than on nm and let the LO through the quad. The riser width sets the
+    # balance and was trimmed on the extracted netlist. The pads keep 0.3 um from np, since
+    # the np sheet counts as wide metal (0.28 um spacing).
+    set pads 8
+    set riser 1.08
+    set pad [expr {(31.2 - ($pads + 1) * $riser - 0.6 * $pads) / $pads}]
+    for {set index 0} {$index <= $pads} {incr index} {
+        set x [expr {-15.6 + $index * ($riser + $pad + 0.6)}]
+        rect m2 $x 2.86 [expr {$x + $riser}] 4.55
+        if {$index < $pads} {
+            set x [expr {$x + $riser + 0.3}]
+            rect m2 $x 3.16 [expr {$x + $pad}] 4.25
+            rect via2 [expr {$x + 0.2}] 3.36 [expr {$x + $pad - 0.2}] 4.05
+        }
+    }
     rect m3 -15.6 0.2 15.6 [expr {$nm_top - $::mixer_y}]
 
     # s0 down on m2 under the outer half, s2 on m3 and then m2 under the inner half

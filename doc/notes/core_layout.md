@@ -20,6 +20,10 @@ From the bottom up:
   odd fingers the - phase from the top, and each LO line is driven from the outer end of its
   quad, where its port sits.
 - The np band on m2 and the nm band on m3, each 5 um tall, across both quads.
+- Over the odd-finger gate bar of each quad, the m2 alternates between nine np risers (1.08 um)
+  and eight nm pads tied by via2 to the nm sheet, so that both LO phases couple alike to np and
+  nm (LO feedthrough on the extracted core). The risers carry about 8 mA a quad in 9.7 um of
+  m2, and no current-density check has been run on them.
 - The stacked pairs, M3 under M4 on each side, the m side mirroring the p side. Sources leave
   each FET downwards and drains upwards on m2 sheets as wide as the FET (11.9 um), so the 16 mA
   of each side runs straight up from np to outp. midp and midm are the m2 sheets between the
@@ -53,9 +57,9 @@ run with "rc" (77,348 resistors) did not finish within 30 minutes at tt.
 |---|---|
 | outp, outm | 123.3, 123.3 |
 | midp, midm | 200.3, 200.3 |
-| np, nm | 252.9, 251.3 |
+| np, nm | 252.5, 261.7 |
 | sip, sim, sqp, sqm | 700.7, 693.2, 676.5, 678.7 |
-| gip, gim, gqp, gqm | 19.3, 20.2, 19.4, 20.2 |
+| gip, gim, gqp, gqm | 19.4, 20.0, 19.4, 20.0 |
 | stack gates, lower and upper | 40.2, 26.3 |
 
 `signoff run signoff/lah_core.toml` (DRC, LVS, extraction, pa at each corner and 2.4 V, and
