@@ -74,8 +74,9 @@ First review
      - moderate
      - Extracted runs and faults on long rows took CI to 66 minutes.
      - Faults aimed at short benches, the longest rows first.
-     - The signoff wall time in the CI log, 9.7 minutes on 8 cores for the schematic with txrun
-       and dac at every corner.
+     - The signoff wall time in the CI log. With the core extracted, txrun takes 33 minutes a
+       corner and dac over 40, so the clean-clone run took 58 minutes on 8 cores. The
+       run time is on the pending list.
 
 Second review
 -------------
@@ -98,7 +99,7 @@ Second review
        simulates its extracted netlist. signoff/lah_core.toml, of kind analog, holds DRC, LVS and
        drain efficiency on it.
      - Every row of both configurations in CI. The extraction is capacitance only, so the drawn
-       metal's resistance is not in the figures (Layout of the RF core).
+       metal's resistance is not in the figures (Drawn core).
    * - S2
      - serious
      - The preamp's input switches opened right after I was tracked, so the opening charge always

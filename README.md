@@ -21,45 +21,63 @@ amplitudes agree.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and the
-estimated wire loads of `spice/lah_tx.spice`), simulated in ngspice 45 by `signoff run
-signoff/lahstack.toml` in a clean clone, the run that `make test` makes. The bench that
-printed each figure is named in the first column. No layout has been drawn yet, so nothing
-here is extracted.
+The RF core (lah_core: the four DACs, the mixer octet and the stacked pair) is drawn by
+`layout/lah_core.tcl`, and every bench below simulates its extracted netlist (capacitance only);
+the other blocks are hand-written SPICE schematics with junction areas and the wire-load
+estimates of `spice/lah_tx.spice`. Every figure comes from ngspice 45 in the clean-clone run of
+`make test` (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`), and the bench
+that printed it is named in the first column.
 
 | Figure (bench) | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
 | QPSK symbols sent wrong after the wake calibration (txrun) | 0 | 0 | 0 | 0 |
 | Wake to done, ns (txrun) | at most 1000 | 919.2 | 919.2 | 919.2 |
 | Trim code found (txrun) | 1 to 30 | 14 | 14 | 14 |
-| I/Q mismatch after calibration, worst sign pair, dB (txrun) | at most 0.2 at tt | 0.025 | 0.026 | 0.025 |
-| QPSK EVM after calibration, % (txrun) | | 0.12 | 0.14 | 0.16 |
-| Output power at full code and 2.4 V, dBm (pa) | at least 8 | 9.21 | 9.86 | 9.79 |
-| Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 23.1 | 24.0 | 22.3 |
-| Stack supply power at full code and 2.4 V, mW (pa) | | 36.1 | 40.4 | 42.8 |
-| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.1 | |
-| Smallest code step of any DAC, LSB (dac) | at least 0 | 0.901 | 0.896 | 0.899 |
-| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.128 | 0.162 | 0.190 |
-| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.58 | 1.54 | 1.54 |
-| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.22 | 1.27 | 1.28 |
-| Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.01 | 1.11 |
-| Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.05 | 1.06 | 1.11 |
+| I/Q mismatch after calibration, worst sign pair, dB (txrun) | at most 0.2 at tt | 0.020 | 0.019 | 0.017 |
+| QPSK EVM after calibration, % (txrun) | | 0.10 | 0.26 | 0.30 |
+| Output power at full code and 2.4 V, dBm (pa) | at least 8 | 9.70 | 10.23 | 10.10 |
+| Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 25.1 | 25.4 | 23.1 |
+| Stack supply power at full code and 2.4 V, mW (pa) | | 37.2 | 41.5 | 44.2 |
+| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.8 | |
+| Smallest code step of any DAC, LSB (dac) | at least 0 | not measured | not measured | not measured |
+| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | not measured | not measured | not measured |
+| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.49 | 1.52 | 1.54 |
+| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.22 | 1.30 | 1.30 |
+| Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.00 | 1.09 |
+| Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.06 | 1.07 | 1.09 |
 | Peak Vds of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 1.14 | 1.11 | 1.07 |
 | Peak Vgd of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 0.54 | 0.60 | 0.69 |
-| Wrong decisions, holds at +-0.5 and +-1 mV (decide) | 0 | 0 | 0 | 0 |
-| Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 35.6 | 48.5 | 50.7 |
-| DAC current 15 ns after a 0 to 12 step, error % (dac_step) | at most 0.3 | 0.099 | | |
+| Worst untrimmed sign pair at code 12 over 10 samples, dB (signpair) | at most 0.06 | 0.036 | | |
+| Wrong decisions, holds at +-0.5 and +-1 mV, code-12 drive of the corner (decide) | 0 | 0 | 0 | 0 |
+| Wrong decisions over 10 mismatch samples (decide) | 0 | 0 | | |
+| Worst comparator offset over the preamp gain of 10 samples, uV (decide) | | 402 | | |
+| Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 28.2 | 35.4 | 43.0 |
+| Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.044 | | |
+| Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
+
+The dac rows were not measured in the clean-clone run: on the extracted core the dac bench ran
+past its 40-minute limit, and txrun took 33 minutes a corner, against 8.5 and 7 on the
+schematic. Their limits are raised to 75 and 60 minutes, and the run time is on the pending
+list. The last dac figures, from the schematic at tt before the core was drawn (`make
+accuracy`), are 0.172 LSB of DNL and a smallest step of 0.880 LSB. The whole of `make test` took
+58 minutes on 8 cores and ended in SIGNOFF FAIL for `signoff/lahstack.toml` on those two rows.
+
+lah_core measures 239.7 by 374.5 um. It passes DRC in the kit's KLayout deck and Magic's full
+rules and matches its schematic in LVS (`signoff run signoff/lah_core.toml`, SIGNOFF PASS).
+The extraction is capacitance only, so the resistance of the drawn metal is in no figure; a run
+of pa with resistance did not finish in 30 minutes. Output power and efficiency read slightly
+higher extracted than on the schematic (10.23 against 10.14 dBm at tt), which has not been
+traced (Drawn core).
 
 txrun runs the whole transmitter for 1.5 us with lah_ctrl in d_cosim: reset, wake, the trim
 search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK symbols of 40 ns.
-Run alone with `signoff sim`, txrun took 6.8 to 7.4 CPU-minutes a corner and dac 8.1 to
-8.8. The whole of `make test` took 9.7 minutes on 8 cores in the clean-clone run.
-
-The knees at the full-code trough (pa, ss_cold, 2.4 V) are 0.16 to 0.29 V for M4, 0.16 to
-0.24 V for M3, 0.18 V for the mixer and 0.21 to 0.23 V for the DAC units.
+The detector benches first run the transmitter at I+ code 12 and drive the drains with the
+amplitude that gives (0.80, 0.90 and 0.95 V a side at ss_cold, tt and ff_hot).
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
-prints after every run.
+prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast
+transistors with high resistors and capacitors at low supply) are in `doc/corners.md`, the
+mismatch samples in `doc/mc.md` and the calibration budget in `doc/calibration.md`.
 
 ## Use
 
@@ -67,32 +85,39 @@ prints after every run.
 |---|---|
 | `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
-| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws lah_core in Magic into `build/gds/lah_core.gds` and prints its area |
+| `make pex` | extracts lah_core and runs pa at tt under both configurations |
+| `make mc SEEDS=30` | fixed-seed mismatch at ss_cold and 2.4 V, seeds 1 to 30: code-12 amplitudes of the four DACs through the transmitter, sign pairs, I/Q ratio and the detector offset, written to `doc/mc.md` |
+| `make crossed` | each block's shortest bench at the crossed corners, written to `doc/corners.md` |
+| `make accuracy` | pa, dac and txrun at tt with trtol 7 and a 10 ps step beside the CI settings, logs in `build/accuracy/` |
+| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, draws the core, then `signoff run` on every configuration in `signoff/` |
 
-Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER`. The block
-benches of the bias and LO blocks (trim, vb_step, lodrv, ladder) are in `benches/blocks.toml`
-and run the same way. `make mc`, `make cal`, `make layout`, `make pex` and `make datasheet`
-stop with a message until their parts exist.
+Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER` (add
+`--schematic` to simulate the core's schematic). The block benches of the bias and LO blocks
+(trim, vb_step, lodrv, ladder) are in `benches/blocks.toml` and run the same way. `make cal`
+and `make datasheet` stop with a message until their parts exist.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6 with tcllib,
-GNU make and patch, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`.
-`.ci/run` installs the Debian packages among them.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic 8.3, Netgen,
+KLayout, Tcl 8.6 with tcllib, GNU make and patch, the sky130A PDK under `PDK_ROOT`, and the
+sign-off command `signoff`. `.ci/run` installs the Debian packages among them.
 
 ## Sign-off
 
 `signoff` judges the project against the locked limits of the specification
-(`signoff/lahstack.limits.toml`, included by `signoff/lahstack.toml`). Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list.
+(`signoff/lahstack.limits.toml`, included by `signoff/lahstack.toml`, and
+`signoff/lah_core.limits.toml`, included by `signoff/lah_core.toml` for the drawn core's DRC,
+LVS and extracted efficiency). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and `lah_tx.spice` as the analog top |
+| `spice/` | one subcircuit a block (`lah_core.spice` holds the drawn core with its DACs, mixer and stack), and `lah_tx.spice` as the analog top |
+| `layout/` | the Magic script that draws lah_core and the script that plots it |
 | `rtl/` | `lah_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, the bench-side board, LO and reference sources, and their Tcl post scripts |
 | `tcl/` | the measurement library used by the post scripts |
 | `tests/` | tcltest cases, their inputs in `cases/`, and the planted faults in `faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the detector note and one note a design failure in `notes/` |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the detector and calibration notes, the crossed corners, the mismatch samples, the layout plot, and one note a design failure in `notes/` |

@@ -3,7 +3,9 @@
 The detector chain turns the 915 MHz drain swing into two held levels and decides which one is
 larger. lah_envdet divides each drain by about 5 with MIMs, amplifies outp - outm in a
 degenerated nfet pair with cascoded sinks, and takes the peak of the two pair outputs with nfet
-source followers into one envelope node. Two RC poles remove the 1.83 GHz ripple, and CMOS
+source followers into one envelope node. The pair sinks take their gate bias from a
+reference diode through a 60 kHz RC filter, which a timer shorts for the first 0.5 to 0.6 us
+after vdd_lo rises, because the unfiltered reference put most of the noise on the holds. Two RC poles remove the 1.83 GHz ripple, and CMOS
 switches copy the result onto hold A (ha) or hold B (hb). lah_preamp compares the holds in two
 resistor-loaded pmos stages that store their own output offset on series MIMs, and lah_sacmp is
 a StrongARM latch with an SR latch behind it. Everything runs from vdd_lo. In a full-code run
@@ -17,11 +19,14 @@ use pmos input pairs with the body on the common source. The tie reference of th
 weighted sum of vdd_lo and a pfet diode drop, which follows the hold level over corners. The
 comparator inputs are clamped at 0.8 of vdd_lo, where the pfet of the clamp conducts.
 
-| Corner | Hold level at code 12 (V) | Tie level minus hold level (mV) |
-|---|---|---|
-| ss_cold | 0.306 | +14.8 |
-| tt | 0.435 | +17.6 |
-| ff_hot | 0.580 | +0.7 |
+| Corner | Code-12 drain amplitude a side (V) | Hold level at code 12 (V) | Tie level minus hold level (mV) |
+|---|---|---|---|
+| ss_cold | 0.802 | 0.338 | -17.3 |
+| tt | 0.900 | 0.466 | -13.2 |
+| ff_hot | 0.950 | 0.594 | -13.5 |
+
+The levels come from the decide runs of the clean-clone `make test`, where each corner drives
+the drains with the amplitude of its own code-12 transmitter run (extracted core).
 
 ## Ports
 
@@ -55,29 +60,31 @@ the logic moves az and pin on the same edge.
 
 ## Results
 
-All figures are from the schematics with the kit's junction areas, at the three corners, made
-by `signoff sim` runs of the envdet and decide benches with trapezoidal integration, before the
-project's settings moved to Gear integration. The clean-clone `signoff run signoff/lahstack.toml`
-with the present settings reads cmrr_db 35.6, 48.5 and 50.7 and wrong = 0 at ss_cold, tt and
-ff_hot. The
-envdet bench drives the drains from 50 ohm sources at vdd and loads the holds with the preamp
-and comparator. The decide bench presets the holds with .ic at the code-12 level plus and
-minus half the difference, and presets the SR latch to the wrong answer.
+All figures are from the clean-clone `make test` (`signoff run signoff/lahstack.toml`): the
+detector, preamp and comparator are schematics, and the code-12 drive comes from a run of the
+whole transmitter with the extracted core at the same corner. The envdet bench drives the
+drains from 50 ohm sources at vdd with that amplitude, and loads the holds with the preamp and
+comparator. It runs at abstol 1e-12 and vntol 1e-7, because the filtered sink gates turn a nA
+of solver error into hold settling. The decide bench presets the holds with .ic at the code-12
+level plus and minus half the difference, and presets the SR latch to the wrong answer.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| envdet.cmrr_db | 30.8 | 43.8 | 56.8 |
-| envdet.gain_mv_per_db | 15.6 | 15.3 | 14.5 |
-| envdet.diff_change_mv | 100.0 | 93.2 | 83.9 |
-| envdet.ripple_mv | 0.07 | 0.13 | 0.25 |
-| envdet.settle_up_mv | -0.109 | -0.041 | -0.010 |
-| envdet.settle_down_mv | 0.082 | 0.038 | 0.014 |
-| envdet.step_mv (0.2 dB) | 3.09 | 3.04 | 2.88 |
-| envdet.power_envdet_mw | 0.68 | 0.98 | 1.34 |
+| envdet.cmrr_db | 28.2 | 35.4 | 43.0 |
+| envdet.gain_mv_per_db | 16.1 | 18.3 | 18.6 |
+| envdet.diff_change_mv | 106.7 | 117.8 | 115.7 |
+| envdet.ripple_mv | 0.07 | 0.14 | 0.29 |
+| envdet.settle_up_mv | -0.107 | -0.067 | -0.042 |
+| envdet.settle_down_mv | 0.068 | 0.029 | -0.007 |
+| envdet.step_mv (0.2 dB) | 3.17 | 3.60 | 3.65 |
+| envdet.power_envdet_mw | 0.66 | 0.97 | 1.37 |
 | decide.wrong | 0 | 0 | 0 |
-| decide.preamp_gain | 24.7 | 26.2 | 26.8 |
+| decide.preamp_gain | 24.5 | 26.1 | 26.7 |
 | decide.decision_delay_ns | 0.63 | 0.47 | 0.37 |
-| decide.power_chain_mw | 0.92 | 1.34 | 1.89 |
+| decide.power_chain_mw | 0.90 | 1.34 | 1.92 |
+
+Over the 10 mismatch samples of decide at ss_cold every case decided right, and the
+comparator offset over the preamp gain reached 402 uV (comparator_uv).
 
 The settling figures are the hold value 40 ns after a 0.2 dB step of the drain amplitude
 (20 ns of waiting, then 20 ns of tracking) against its value 100 ns later. At 15 mV/dB, the
@@ -86,10 +93,9 @@ the comparator inputs at the cclk edge, so it includes the charge shared when pi
 
 ## Limits of these results
 
-- The corner runs have no mismatch, so residual_uv reads 0 there. In ten mismatch samples of
-  the decide bench at ss_cold, every case decided right, preamp_gain ranged from 21.8 to 25.7
-  and residual_uv from -71 to +46 (sigma 34). The hold level moved with a sigma of 22 mV,
-  which the tie reference does not follow. The comparator offset was not measured on its own.
+- The corner runs have no mismatch, so residual_uv reads 0 there. The ten mismatch samples
+  of the decide_wrong_mismatch row print it, with the flip point and the comparator offset
+  over the preamp gain of each sample.
 - cmrr_db was not run with mismatch, where conversion of common mode by unequal sides adds to
   what the corner runs show.
 - The envelope common-mode rejection is a large-signal figure. The max detector loses a
@@ -98,4 +104,8 @@ the comparator inputs at the cclk edge, so it includes the charge shared when pi
 - The neutralizing MIMs of the pair were tuned at tt only.
 - The drains of the comparator input pair spike about 0.17 V above vdd_lo for some 30 ps at
   the rising edge of cclk (ff_hot).
-- No noise estimate has been made for the holds, preamp and comparator.
+- The noise of the holds is a .noise estimate (noise_detector): 170 uV rms for two holds 40 ns
+  apart at ss_cold, as set out in Detector noise against the calibration budget. The
+  comparator's noise is assumed.
+- At the slow, hot crossing (ss, 85 C) the preamp gain falls to about 16, and three of ten
+  mismatch samples decided a 0.5 mV preset wrong (Comparator offset at the slow, hot crossing).

@@ -5,16 +5,17 @@ The configuration runs every bench at reltol 1e-3, trtol 20 and a 40 ps maximum 
 writes copies of the pa, dac and txrun decks under build/accuracy/ that set trtol 7 (and xtrtol 7)
 with a 10 ps maximum step, and runs each once at tt beside the same bench at the configuration's
 settings. Every figure below comes from the schematic (DAC units of 101 um2 and the wider gate
-switches), run with `signoff sim`.
+switches, before the core was drawn), run with `signoff sim`. pa at the CI settings was run
+with `--schematic` on the same netlist.
 
 We take a setting as good enough when no figure moves by more than a tenth of its margin to
 its limit.
 
 | Figure (bench) | Limit | CI settings | trtol 7, 10 ps | Change | Tenth of the margin |
 |---|---|---|---|---|---|
-| Output power at 2.4 V, dBm (pa) | at least 8 | PA_POUT | 10.188 | PA_DPOUT | 0.21 |
-| Drain efficiency at 2.4 V, % (pa) | at least 18 | PA_DE | 25.14 | PA_DDE | 0.69 |
-| Peak Vds at 3.0 V, V (pa) | | PA_VDS | 1.534 | PA_DVDS | |
+| Output power at 2.4 V, dBm (pa) | at least 8 | 10.140 | 10.188 | +0.048 | 0.21 |
+| Drain efficiency at 2.4 V, % (pa) | at least 18 | 24.86 | 25.14 | +0.28 | 0.69 |
+| Peak Vds at 3.0 V, V (pa) | | 1.560 | 1.534 | -0.026 | |
 | Largest DNL, LSB (dac) | at most 0.5 | 0.1723 | 0.1768 | +0.0045 | 0.033 |
 | Smallest code step, LSB (dac) | at least 0 | 0.8802 | 0.8906 | +0.0104 | 0.088 |
 | Full-code amplitude of I+, V (dac) | | 0.7475 | 0.7530 | +0.7 % | |
@@ -29,4 +30,5 @@ its limit.
   the calibration do not see it.
 - dac_step keeps its own tighter settings, because its figure is a fraction of a percent of an
   amplitude (see the dac_step accuracy note).
-- The tight runs took TIGHT_CPU against CI_CPU for the same benches.
+- On the shared machine the tight runs took 31 minutes (txrun) and 38 minutes (dac) of wall
+  time, against 9 and 11 minutes at the CI settings.

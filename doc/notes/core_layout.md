@@ -22,7 +22,7 @@ From the bottom up:
 - The np band on m2 and the nm band on m3, each 5 um tall, across both quads.
 - Over the odd-finger gate bar of each quad, the m2 alternates between nine np risers (1.08 um)
   and eight nm pads tied by via2 to the nm sheet, so that both LO phases couple alike to np and
-  nm (LO feedthrough on the extracted core). The risers carry about 8 mA a quad in 9.7 um of
+  nm (Sign pairs on the extracted core). The risers carry about 8 mA a quad in 9.7 um of
   m2, and no current-density check has been run on them.
 - The stacked pairs, M3 under M4 on each side, the m side mirroring the p side. Sources leave
   each FET downwards and drains upwards on m2 sheets as wide as the FET (11.9 um), so the 16 mA
@@ -62,14 +62,14 @@ run with "rc" (77,348 resistors) did not finish within 30 minutes at tt.
 | gip, gim, gqp, gqm | 19.4, 20.0, 19.4, 20.0 |
 | stack gates, lower and upper | 40.2, 26.3 |
 
-`signoff run signoff/lah_core.toml` (DRC, LVS, extraction, pa at each corner and 2.4 V, and
-the layout fault) ended in SIGNOFF PASS:
+In the clean-clone `make test`, `signoff run signoff/lah_core.toml` (DRC, LVS, extraction, pa at
+each corner and 2.4 V, and the layout fault) ended in SIGNOFF PASS, with the LO routes balanced:
 
 | Corner | Output power, dBm | Drain efficiency, % |
 |---|---|---|
-| tt | 10.23 | 25.35 |
-| ss_cold | 9.71 | 25.14 |
-| ff_hot | 10.10 | 23.11 |
+| tt | 10.23 | 25.36 |
+| ss_cold | 9.70 | 25.12 |
+| ff_hot | 10.10 | 23.12 |
 
 The same benches in `signoff/lahstack.toml` at tt, with lah_core extracted and the other
 blocks as schematics (`signoff sim signoff/lahstack.toml BENCH --corner tt`), against the
