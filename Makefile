@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tcl typ corners crossed accuracy test mc cal layout pex datasheet clean
+.PHONY: all rtl tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex datasheet clean
 
 all: rtl
 
@@ -22,10 +22,10 @@ benches/dac.vec: benches/dac_vec.tcl
 	tclsh benches/dac_vec.tcl
 
 # SIMULATION
-typ: rtl
+typ: rtl extract
 	signoff sim $(CONFIG) txrun --corner tt
 
-corners: rtl
+corners: rtl extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
 
 # CROSSED CORNERS
@@ -35,7 +35,10 @@ CROSSED_CORNERS := tt ss_hot ff_cold sf fs ff_rc_high
 CROSSED_BENCHES := ladder lodrv trim pa stress_zero envdet decide
 CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
-crossed: $(CROSSED_LOGS)
+crossed: extract
+	$(MAKE) crossed-logs
+
+crossed-logs: $(CROSSED_LOGS)
 	tclsh benches/crossed.tcl $(CROSSED_LOGS) > doc/corners.md
 
 build/crossed/%.log:
@@ -48,7 +51,7 @@ build/crossed/%.log:
 # pa, dac and txrun once at tt with trtol 7 and a 10 ps maximum step, beside the configuration's settings
 ACCURACY := build/accuracy
 
-accuracy: rtl
+accuracy: rtl extract
 	tclsh benches/accuracy.tcl
 	signoff sim $(ACCURACY)/accuracy.toml pa_tight --corner tt --at vdd=2.4,3.0 --out $(ACCURACY)/pa_tight > $(ACCURACY)/pa_tight.log 2>&1
 	signoff sim $(CONFIG) pa --corner tt --out $(ACCURACY)/pa > $(ACCURACY)/pa.log 2>&1
@@ -57,7 +60,7 @@ accuracy: rtl
 	signoff sim $(ACCURACY)/accuracy.toml txrun_tight --corner tt --out $(ACCURACY)/txrun_tight > $(ACCURACY)/txrun_tight.log 2>&1
 	signoff sim $(CONFIG) txrun --corner tt --out $(ACCURACY)/txrun > $(ACCURACY)/txrun.log 2>&1
 
-test: rtl tcl layout
+test: rtl tcl extract
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT
@@ -70,15 +73,20 @@ layout:
 	grep "^lah_core:" build/layout/magic.log
 	test -s build/gds/lah_core.gds
 
-pex: layout
+# Magic's netlist of the drawn core, finger by finger, and the same with its parallel fingers
+# merged, which signoff/lahstack.toml simulates
+extract: layout
 	signoff extract signoff/lah_core.toml lah_core
+	tclsh layout/merge_fingers.tcl build/extracted/lah_core.spice build/extracted/lah_core_sim.spice lah_core
+
+pex: extract
 	signoff sim signoff/lah_core.toml pa --corner tt --out build/layout/pa_core
 	signoff sim $(CONFIG) pa --corner tt --out build/layout/pa_lahstack
 
 # MISMATCH
 SEEDS := 30
 
-mc:
+mc: extract
 	rm -rf build/mc/run
 	status=0; \
 	signoff sim benches/mc.toml mc_dac mc_detector --corner ss_cold --samples $(SEEDS) -j 3 --out build/mc/run || status=1; \

@@ -22,8 +22,10 @@ amplitudes agree.
 ## Results
 
 The RF core (lah_core: the four DACs, the mixer octet and the stacked pair) is drawn by
-`layout/lah_core.tcl`, and every bench below simulates its extracted netlist (capacitance only);
-the other blocks are hand-written SPICE schematics with junction areas and the wire-load
+`layout/lah_core.tcl`, and every bench below simulates its extracted netlist (capacitance only)
+with the parallel fingers of each device merged into one (`make extract`, Run time of the
+extracted core); `signoff/lah_core.toml` signs the core off on Magic's netlist finger by finger.
+The other blocks are hand-written SPICE schematics with junction areas and the wire-load
 estimates of `spice/lah_tx.spice`. Every figure comes from ngspice 45 in the clean-clone run of
 `make test` (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`), and the bench
 that printed it is named in the first column.
@@ -86,14 +88,15 @@ mismatch samples in `doc/mc.md` and the calibration budget in `doc/calibration.m
 | `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
 | `make layout` | draws lah_core in Magic into `build/gds/lah_core.gds` and prints its area |
-| `make pex` | extracts lah_core and runs pa at tt under both configurations |
+| `make extract` | extracts lah_core with `signoff extract` into `build/extracted/lah_core.spice`, and merges its parallel fingers into `build/extracted/lah_core_sim.spice`, the netlist that `signoff/lahstack.toml` simulates |
+| `make pex` | `make extract`, then pa at tt under both configurations |
 | `make mc SEEDS=30` | fixed-seed mismatch at ss_cold and 2.4 V, seeds 1 to 30: code-12 amplitudes of the four DACs through the transmitter, sign pairs, I/Q ratio and the detector offset, written to `doc/mc.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, written to `doc/corners.md` |
 | `make accuracy` | pa, dac and txrun at tt with trtol 7 and a 10 ps step beside the CI settings, logs in `build/accuracy/` |
-| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, draws the core, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, draws and extracts the core, then `signoff run` on every configuration in `signoff/` |
 
-Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER` (add
-`--schematic` to simulate the core's schematic). The block benches of the bias and LO blocks
+Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER` once `make
+extract` has written the core's netlist (add `--schematic` to simulate the core's schematic). The block benches of the bias and LO blocks
 (trim, vb_step, lodrv, ladder) are in `benches/blocks.toml` and run the same way. `make cal`
 and `make datasheet` stop with a message until their parts exist.
 
@@ -114,10 +117,10 @@ off. SIGNOFF OPEN means that every failure is on the pending list.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block (`lah_core.spice` holds the drawn core with its DACs, mixer and stack), and `lah_tx.spice` as the analog top |
-| `layout/` | the Magic script that draws lah_core and the script that plots it |
+| `layout/` | the Magic script that draws lah_core, the script that plots it, and the one that merges the fingers of its extracted netlist |
 | `rtl/` | `lah_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, the bench-side board, LO and reference sources, and their Tcl post scripts |
-| `tcl/` | the measurement library used by the post scripts |
+| `tcl/` | the measurement library used by the post scripts, and the finger merge |
 | `tests/` | tcltest cases, their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | the design review table, the detector and calibration notes, the crossed corners, the mismatch samples, the layout plot, and one note a design failure in `notes/` |

@@ -5,18 +5,49 @@
 Once signoff/lahstack.toml simulated lah_core from its layout, the clean-clone `make test` took
 58 minutes on 8 cores. txrun took 33 minutes a corner against 7 on the schematic, and dac ran
 past its 40-minute limit at every corner, so dac_dnl and dac_monotonic got no value and the
-configuration ended in SIGNOFF FAIL.
+configuration ended in SIGNOFF FAIL. With the limits raised to 75 and 60 minutes, the next
+clean-clone run measured both dac rows but took 49 minutes against the 45 of CI.
 
 ## Cause
 
-The extracted netlist keeps every finger as a device of its own: 1,172 transistors and 553
-capacitors (the dac run's cells.spice), where the schematic has 164 multi-finger devices. The
-bridge-driven benches spend most of their time on the core's matrix, so they slow by about the
-same factor. Neither the cost of the separate fingers nor that of the capacitors was measured
-apart.
+Magic writes every finger as a device of its own: the core's netlist from `signoff extract`
+holds 904 transistors, 216 of them shorted dummies (all four terminals on vss), where the
+schematic has 156 transistors, most of them with several fingers. Each is a BSIM4 evaluation at every Newton iteration.
+On the first 300 ns of the dac bench at tt, run outside signoff with the netlist of that
+bench's run folder (three runs side by side, one thread each):
+
+| Core netlist | Transistors | Time (s) | Iterations | Timepoints |
+|---|---|---|---|---|
+| as extracted | 904 | 222 | 24,084 | 7,565 |
+| shorted dummies dropped | 688 | 181 | 24,084 | 7,565 |
+| parallel fingers merged | 112 | 70 | 24,084 | 7,565 |
+
+The timestep and the iteration count did not change: the cost was the device evaluations. The
+553 extracted capacitors are not what made it slow.
 
 ## Fix
 
-Not made yet. The dac and txrun limits are 75 and 60 minutes so that the rows can be measured,
-and no clean-clone run has used them. The run time stays on the pending list (ci_time) until
-the extracted benches fit the 45 minutes of CI.
+`make extract` runs `signoff extract` and then layout/merge_fingers.tcl, which merges each group
+of fingers on the same gate, bulk, source/drain pair, model, w and l into one device with m set
+to the number of fingers, and shares each node's total diffusion area and perimeter evenly
+among them (Magic gives a node's whole area to one finger), so junction capacitance and leakage
+are unchanged. Shorted dummies are dropped. Resistors, capacitors and the order of the lines
+stay as Magic wrote them. signoff/lahstack.toml names the result as lah_core's `extracted`
+netlist; signoff matches it against the schematic (LVS) before any bench runs.
+
+Checks of the merged netlist against the one finger by finger:
+
+- dac at tt, first 300 ns: the output differs by at most 79 uV on a 470 mV peak.
+- pa at tt: 10.227 dBm and 25.36 % at 2.4 V, where the clean-clone run on the netlist finger by
+  finger read 10.23 dBm and 25.4 %.
+- txrun at ss_cold: trim 14, 919.2 ns, 0.0204 dB after calibration, no symbol wrong, EVM
+  0.101 %, as in the clean-clone run finger by finger.
+
+With the merged netlist, dac at tt took 516 s and txrun at ss_cold 421 s (`signoff sim`, two
+benches side by side). signoff/lah_core.toml still signs the core off on the netlist finger by
+finger, so pa runs on both in every CI run.
+
+Magic's own `ext2spice merge aggressive` was tried first and is not used: it writes the merged
+device with M set and keeps one finger's ad and as, and a node that held its whole area on one
+finger gets it M times (the I+ DAC's source node sip came out with 15,926 um2 of diffusion
+against 368 um2 finger by finger).
