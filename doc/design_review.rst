@@ -175,6 +175,7 @@ column are those of the clean-clone signoff run.
        0.5 mV presets in the worst of 30 samples.
      - decide with fixed-seed samples at ss_cold. A bisection on the hold difference prints each
        sample's flip point and its comparator offset over the preamp gain (comparator_uv).
-     - Row decide_wrong_mismatch, 10 samples at ss_cold. At the slow, hot crossing one sample of
-       ten decided wrong, which stays on the pending list (Comparator offset at the slow, hot
-       crossing).
+     - Row decide_wrong_mismatch, 10 samples at ss_cold. At the slow, hot crossing the first
+       comparator decided 3 samples of 10 wrong; with its input pair at 8 x 1 um and its latch
+       pair at 4 x 0.6 um the same 10 samples decide right there, worst 305 uV (Comparator
+       offset at the slow, hot crossing).

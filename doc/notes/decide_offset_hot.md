@@ -31,7 +31,15 @@ baseline on the present netlists.
 
 ## Fix
 
-None is taken yet. The second attempt halves the spread, but it was run only at ss_hot,
-without txrun or the other corners, and it slows the decision by about 0.4 ns. The finding
-stays on the pending list. A higher preamp gain at 85 C would act on the same ratio without
-loading the preamp with a larger comparator.
+The second attempt is taken: lah_sacmp's input pair is 8 x 1 um (two fingers) and its latch
+nfet pair 4 x 0.6 um. Runs on the present netlists, extracted core, 10 samples each:
+
+| Run | Wrong decisions | rms offset at the holds | Worst | Decision delay |
+|---|---|---|---|---|
+| `signoff sim benches/crossed.toml decide --corner ss_hot --samples 10` | none | 182 uV | 305 uV | 1.09 to 1.17 ns |
+| `signoff sim signoff/lahstack.toml decide --corner ss_cold` (row decide_wrong_mismatch) | none | 113 uV | 199 uV | 0.99 to 1.10 ns |
+
+At ss_cold the worst sample had read 402 uV with the former pair. The decision still ends about
+9 ns before cmp is captured. The comparator's own noise at ss_cold, over the 283 ps in which
+its inputs integrate, is 320 uV rms at its inputs (noise_comparator, Calibration budget),
+against 388 uV with the former pair.
