@@ -4,7 +4,10 @@
 # diffusion area and perimeter of a node to one of them. A group of fingers on the same gate,
 # bulk and pair of source/drain nets, of one model, w and l, is one device with m equal to the
 # number of fingers, whose ad, as, pd and ps share out each node's total evenly: m times each
-# value gives back the node's total, so junction capacitance and leakage are unchanged. A
+# value gives back the node's total, so junction capacitance and leakage are unchanged. The
+# kit's transistors draw one mismatch value an instance, with a sigma over sqrt(l w mult), so
+# mult is set to m as well: the merged device gets the spread of the mean of its fingers' own
+# draws, where m alone would give every finger the same draw at one finger's spread. A
 # transistor with all four terminals on one net (a shorted dummy) carries no current and no
 # charge, and is dropped. Every other line stays as it is, in its place.
 
@@ -68,8 +71,8 @@ proc fingers::write_group {group} {
         set pd [expr {[dict get $perimeter $d] / $m}]
         set ps [expr {[dict get $perimeter $s] / $m}]
     }
-    return [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g m=%d" \
-        $name $d $g $s $b $model $ad $pd $as $ps $w $l $m]
+    return [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g m=%d mult=%d" \
+        $name $d $g $s $b $model $ad $pd $as $ps $w $l $m $m]
 }
 
 # Merges the fingers inside subcircuit CELL of the netlist TEXT. Returns a dict: text (the new

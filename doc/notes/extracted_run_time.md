@@ -12,7 +12,8 @@ clean-clone run measured both dac rows but took 49 minutes against the 45 of CI.
 
 Magic writes every finger as a device of its own: the core's netlist from `signoff extract`
 holds 904 transistors, 216 of them shorted dummies (all four terminals on vss), where the
-schematic has 156 transistors, most of them with several fingers. Each is a BSIM4 evaluation at every Newton iteration.
+schematic has 156 transistors, most of them with several fingers. Each is a BSIM4 evaluation
+at every Newton iteration.
 On the first 300 ns of the dac bench at tt, run outside signoff with the netlist of that
 bench's run folder (three runs side by side, one thread each):
 
@@ -31,7 +32,9 @@ The timestep and the iteration count did not change: the cost was the device eva
 of fingers on the same gate, bulk, source/drain pair, model, w and l into one device with m set
 to the number of fingers, and shares each node's total diffusion area and perimeter evenly
 among them (Magic gives a node's whole area to one finger), so junction capacitance and leakage
-are unchanged. Shorted dummies are dropped. Resistors, capacitors and the order of the lines
+are unchanged. It sets mult to the same count, because the kit's transistors draw one
+mismatch value an instance with a sigma over sqrt(l w mult): with m alone, a merged device
+took one finger's draw at one finger's spread for all its fingers. Shorted dummies are dropped. Resistors, capacitors and the order of the lines
 stay as Magic wrote them. signoff/lahstack.toml names the result as lah_core's `extracted`
 netlist; signoff matches it against the schematic (LVS) before any bench runs.
 
@@ -42,6 +45,10 @@ Checks of the merged netlist against the one finger by finger:
   finger read 10.23 dBm and 25.4 %.
 - txrun at ss_cold: trim 14, 919.2 ns, 0.0204 dB after calibration, no symbol wrong, EVM
   0.101 %, as in the clean-clone run finger by finger.
+- Mismatch, signpair over the 10 samples of the dac_sign_pair row at ss_cold: worst sign pair
+  0.0353 dB, sigma of I-/I+ 0.0156 dB, against 0.036 dB finger by finger in the clean-clone
+  run. The first merged netlist, with m and without mult, read 0.214 dB over the 30 samples of
+  `make mc`, which is how the missing mult showed.
 
 With the merged netlist, dac at tt took 516 s and txrun at ss_cold 421 s (`signoff sim`, two
 benches side by side). signoff/lah_core.toml still signs the core off on the netlist finger by
