@@ -152,8 +152,9 @@ column are those of the clean-clone signoff run.
        I+/Q+ trim reaches 0.092 dB.
      - Units of 101 um2 (135 x 0.75 um) with gate switches 2.25 times as wide, and the
        calibration budget rewritten from measured terms (Calibration budget).
-     - make mc SEEDS=30 on the schematic: worst untrimmed sign pair 0.035 dB, 0.050 dB with a
-       perfect trim (Mismatch at the slow, cold corner). Row dac_sign_pair with 10 samples at
+     - make mc SEEDS=30 with lah_core extracted: worst untrimmed sign pair 0.035 dB, 0.046 dB
+       with a perfect trim (Mismatch at the slow, cold corner); budget 0.195 dB worst case with
+       every term simulated (Calibration budget). Row dac_sign_pair with 10 samples at
        ss_cold in CI. The cal row is pending with the model.
    * - F3
      - moderate
@@ -177,5 +178,5 @@ column are those of the clean-clone signoff run.
        sample's flip point and its comparator offset over the preamp gain (comparator_uv).
      - Row decide_wrong_mismatch, 10 samples at ss_cold. At the slow, hot crossing the first
        comparator decided 3 samples of 10 wrong; with its input pair at 8 x 1 um and its latch
-       pair at 4 x 0.6 um the same 10 samples decide right there, worst 305 uV (Comparator
+       pair at 4 x 0.6 um the same 10 samples decide right there, worst 304 uV (Comparator
        offset at the slow, hot crossing).

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lahmeas.tcl]
 
 namespace eval mc {
     namespace export amplitude sign_pairs flip_point slope detector_offset \
-        read_steps sampled_noise statistics read_figures netlist_kinds
+        read_steps sampled_noise window_noise read_echo statistics read_figures netlist_kinds
 }
 
 proc mc::CheckNumber {name value} {
@@ -238,6 +238,60 @@ proc mc::sampled_noise {frequencies density delay} {
         set p0 $p
     }
     return [expr {sqrt(max($sum, 0.0))}]
+}
+
+# RMS of a noise integrated over a window of window seconds and divided by
+# the window, as an integrating comparator sees it, from its spectral
+# density (V/sqrt(Hz)) at increasing frequencies: the power density,
+# linear between points, weighted by sinc^2(pi f window). Each segment is
+# integrated by Simpson's rule on a fixed 32 intervals.
+proc mc::window_noise {frequencies density window} {
+    variable ::lahmeas::pi
+    if {[llength $frequencies] != [llength $density] || [llength $frequencies] < 2} {
+        error "a spectrum needs two or more frequencies, each with a density"
+    }
+    CheckNumber window $window
+    if {$window <= 0} {
+        error "window must be positive, got $window"
+    }
+    set intervals 32
+    set sum 0.0
+    set f0 {}
+    foreach f $frequencies value $density {
+        CheckNumber frequency $f
+        CheckNumber density $value
+        set p [expr {$value * $value}]
+        if {$f0 ne ""} {
+            if {$f <= $f0} {
+                error "frequencies do not increase at $f"
+            }
+            set h [expr {($f - $f0) / $intervals}]
+            set part 0.0
+            for {set i 0} {$i <= $intervals} {incr i} {
+                set x [expr {$f0 + $i * $h}]
+                set power [expr {$p0 + ($p - $p0) * $i / double($intervals)}]
+                set arg [expr {$pi * $x * $window}]
+                set weight [expr {$arg == 0 ? 1.0 : pow(sin($arg) / $arg, 2)}]
+                set factor [expr {($i == 0 || $i == $intervals) ? 1 : (($i % 2) ? 4 : 2)}]
+                set part [expr {$part + $factor * $power * $weight}]
+            }
+            set sum [expr {$sum + $part * $h / 3.0}]
+        }
+        set f0 $f
+        set p0 $p
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# The value that a deck printed with echo as "name = value", once.
+proc mc::read_echo {text name} {
+    set values [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
+    if {[llength $values] != 2} {
+        error "expected one line '$name = value', found [expr {[llength $values] / 2}]"
+    }
+    set value [lindex $values 1]
+    CheckNumber $name $value
+    return $value
 }
 
 # SAMPLES

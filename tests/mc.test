@@ -239,6 +239,32 @@ test noise-1.4 {slow noise nearly cancels between close samples} -body {
     expr {[mc::sampled_noise {1e3 1e4} {1e-6 1e-6} 10e-9] / $expected}
 } -match near -result {{1 1e-3}}
 
+test noise-1.5 {white noise through a 1 ns integration window: density^2 / (2 window)} -body {
+    # 10 nV per root hertz from 1 Hz to 1 THz at 50 points a decade; the part above 1 THz is
+    # 1e-4 of the power
+    set frequencies {}
+    set values {}
+    for {set i 0} {$i <= 600} {incr i} {
+        lappend frequencies [expr {10 ** ($i / 50.0)}]
+        lappend values 10e-9
+    }
+    list [expr {[mc::window_noise $frequencies $values 1e-9] / sqrt(1e-16 / 2e-9)}] \
+        [expr {[mc::window_noise $frequencies $values 4e-9] / sqrt(1e-16 / 8e-9)}]
+} -match near -result {{1 1e-3} {1 1e-3}}
+
+test noise-1.6 {narrow bands below the window's first null and on a side lobe} -body {
+    # 1 MHz wide bands of 1 uV per root hertz at 1 MHz and at 10.5 GHz, window 1 ns: the low one
+    # passes whole, the high one by sinc(10.5 pi) = 1 / (10.5 pi)
+    set low [mc::window_noise {1e6 2e6} {1e-6 1e-6} 1e-9]
+    set high [mc::window_noise {10.5e9 10.501e9} {1e-6 1e-6} 1e-9]
+    list [expr {$low / 1e-3}] [expr {$high / (1e-3 / (10.5 * acos(-1)))}]
+} -match near -result {{1 1e-4} {1 1e-3}}
+
+test noise-1.7 {a value that the deck echoed is read once, by its exact name} -body {
+    set text "phase_ps = 231.32\nphase_ps_end = 5\ngm_us = 863.0\n"
+    list [mc::read_echo $text phase_ps] [mc::read_echo $text gm_us]
+} -result {231.32 863.0}
+
 test noise-2.1 {frequencies out of order} -body {
     mc::sampled_noise {1e6 1e8 1e7} {1e-9 1e-9 1e-9} 0
 } -returnCodes error -result {frequencies do not increase at 1e7}
@@ -283,5 +309,23 @@ test statistics-2.1 {one value} -body {
 test statistics-2.2 {garbled value} -body {
     mc::statistics {0.01 x}
 } -returnCodes error -result {value is not a number: x}
+
+test noise-3.1 {a window that is not positive fails} -body {
+    mc::window_noise {1e6 1e8} {1e-9 1e-9} 0
+} -returnCodes error -result {window must be positive, got 0}
+
+test noise-3.2 {a garbled density fails in the window too} -body {
+    mc::window_noise {1e6 1e8} {1e-9 x} 1e-9
+} -returnCodes error -result {density is not a number: x}
+
+test noise-3.3 {frequencies out of order fail in the window too} -body {
+    mc::window_noise {1e6 1e8 1e7} {1e-9 1e-9 1e-9} 1e-9
+} -returnCodes error -result {frequencies do not increase at 1e7}
+
+test noise-3.4 {an echoed value missing, twice, or garbled fails} -body {
+    list [catch {mc::read_echo "gm_us = 1\n" phase_ps} a] $a \
+        [catch {mc::read_echo "phase_ps = 1\nphase_ps = 2\n" phase_ps} b] $b \
+        [catch {mc::read_echo "phase_ps = 1.2.3\n" phase_ps} c] $c
+} -result {1 {expected one line 'phase_ps = value', found 0} 1 {expected one line 'phase_ps = value', found 2} 1 {phase_ps is not a number: 1.2.3}}
 
 cleanupTests

@@ -6,9 +6,11 @@ truncating. The specification holds the I/Q amplitude mismatch after calibration
 the four sign pairs, to at most 0.2 dB in each of 30 mismatch samples at 2.4 V, the slow
 corner and -40 C. This note builds that error from measured terms at ss_cold and 2.4 V.
 
-Every figure below is from the schematic in ngspice. None is from an extracted layout or from
-the model, and the calibration itself has not been run over samples, because the cal bench
-does not exist yet.
+Every figure below is from ngspice. The sign pairs come from the whole transmitter with
+lah_core extracted (its parallel fingers merged, Run time of the extracted core); the trim and
+detector figures come from the schematics of lah_trim, lah_envdet, lah_preamp and lah_sacmp.
+None is from the model, and the calibration itself has not been run over samples, because the
+cal bench does not exist yet.
 
 ## Terms
 
@@ -20,32 +22,36 @@ decision to decision.
 |---|---|---|---|
 | Rounding | The half-unit cell leaves the residual within the larger of the half step and the step less the half step, at the code found. The largest is at code 0, where the step is widest. | 0.068 | trim (step_max_db 0.134, half_step_lo_db 0.068) |
 | Trim DNL | A step wider than its neighbours widens the residual at that code. Widest carry step (01111 to 10000) over 10 samples, 0.117 dB, against 0.111 dB without mismatch. | 0.006 | trim, 10 samples |
-| Detector band | Where the two decisions of a bit disagree the bit is cleared, so the result can sit low by the band. Worst of 30 samples. | 0.032 | mc_detector, `make mc SEEDS=30` |
-| Noise | Three sigma of the noise on each decision, referred to the holds. | 0.043 | noise_detector at ss_cold |
-| Sign pairs | Nothing trims I- against I+ or Q- against Q+. Worst of the four I/Q pairs once Q+ equals I+, worst of 30 samples. | 0.050 | mc_dac, `make mc SEEDS=30` |
+| Detector band | Where the two decisions of a bit disagree the bit is cleared, so the result can sit low by the band. Worst of 30 samples. | 0.034 | mc_detector, `make mc SEEDS=30` |
+| Noise | Three sigma of the noise on each decision, referred to the holds. | 0.042 | noise_detector and noise_comparator at ss_cold |
+| Sign pairs | Nothing trims I- against I+ or Q- against Q+. Worst of the four I/Q pairs once Q+ equals I+, worst of 30 samples. | 0.046 | mc_dac, `make mc SEEDS=30` |
 
 The rounding and DNL figures come from different codes, so adding them is pessimistic. In a
 copy of the trim bench whose loads are the present units, over the same ten samples, the
 residual bound never exceeded 0.062 dB at any code.
 
 The 30 samples of the detector are drawn in their own deck, so detector sample k and DAC sample
-k are independent draws. The band is dominated by the comparator offset over the preamp gain
-(sigma 233 uV at the holds against 42 uV for the hold asymmetry and 25 uV for the preamp
-residual). The worst untrimmed sign pair was 0.035 dB and the worst with a perfect trim
-0.050 dB. The review of the first cut had found 0.053 and 0.092 dB with 45 um2 units.
+k are independent draws. The band comes from the hold asymmetry (mean 260 uV, sigma 54 uV at the
+holds) and the comparator offset over the preamp gain (sigma 114 uV), with 29 uV sigma of
+preamp residual. The hold asymmetry had a mean of 38 uV before the sink reference was
+filtered: the pair sinks now take their gates through the 60 kHz filter, and in this bench the
+drive starts at 0 ns, so the sink gates still move between the two tracking windows. The band
+takes that as measured. The worst untrimmed sign pair was 0.035 dB and the worst with a
+perfect trim 0.046 dB. The review of the first cut had found 0.053 and 0.092 dB with 45 um2
+units.
 
 ## Budget
 
 | Sum | Rounding and DNL | Band, noise and sign pairs | Total (dB) | Specification |
 |---|---|---|---|---|
-| Worst case, every term added | 0.073 | 0.125 | 0.198 | at most 0.2 |
-| Random terms in root-sum-square | 0.073 | 0.073 | 0.146 | at most 0.2 |
+| Worst case, every term added | 0.073 | 0.122 | 0.195 | at most 0.2 |
+| Random terms in root-sum-square | 0.073 | 0.071 | 0.144 | at most 0.2 |
 
-The budget closes, the worst-case sum with 0.002 dB to spare. The noise term was 0.128 dB at
+The budget closes, the worst-case sum with 0.005 dB to spare. The noise term was 0.128 dB at
 three sigma until lah_envdet filtered its sink reference, as set out in Detector noise
-against the calibration budget. It is now 0.043 dB, still above the 0.02 dB allotted in the
+against the calibration budget. It is now 0.042 dB, still above the 0.02 dB allotted in the
 plan, and the worst-case sum stays under 0.2 dB only while the decision noise at the holds is
-under 0.24 mV rms.
+under 0.25 mV rms.
 
 ## Noise estimate
 
@@ -58,15 +64,22 @@ samples taken T apart. Low-frequency noise common to both samples cancels that w
 | Part | State and output | T | rms (uV) | At the holds (uV) |
 |---|---|---|---|---|
 | Holds | Hold A tracking, v(ha) | 40 ns, A against B | 170 | 170 |
-| Preamp | Compare, v(cmpp, cmpm), stored at the end of auto-zero and read at cclk | 10 ns | 3350 | 140 |
-| Clamps | Auto-zero, v(cmpp, cmpm), stored once | | 945 | 40 |
-| Comparator | Assumed 1 mV rms at its inputs, not simulated | | 1000 | 42 |
-| Decision | Root-sum-square at the holds | | | 228 |
+| Preamp | Compare, v(cmpp, cmpm), stored at the end of auto-zero and read at cclk | 10 ns | 3235 | 134 |
+| Clamps | Auto-zero, v(cmpp, cmpm), stored once | | 928 | 38 |
+| Comparator | First phase of a decision, at its differential input, over the integration window | 283 ps window | 320 | 13 |
+| Decision | Root-sum-square at the holds | | | 220 |
 
-The preamp parts are referred to the holds by the mean preamp gain of the mc samples (23.9),
-and the decision noise is turned into dB by the mean hold gain (15.8 mV/dB), which gives
-0.014 dB rms. The comparator figure is several times a kT/C estimate on its 15 fF
-integrating nodes (0.65 mV differential at -40 C) over an integration gain near 5. The sink
+The preamp and comparator parts are referred to the holds by the mean preamp gain of the mc
+samples (24.2), and the decision noise is turned into dB by the mean hold gain (15.6 mV/dB),
+which gives 0.014 dB rms. The noise_comparator bench first runs lah_sacmp in transient from
+the cclk edge and takes the window as the time until an output has fallen 0.1 V (283 ps at
+ss_cold). It then freezes the latch halfway down that phase (integrating nodes held by
+noiseless sources at 1.16 V, outputs at vdd_lo) and runs .noise from the differential input
+to the difference of the currents that the input pair pushes into the held nodes. The post
+script integrates the input-referred density weighted by sinc^2(pi f T) for that window T,
+which is the noise of a current integrated over T and divided by it. Noise of the latch
+pairs after the first phase is left out; it is divided by the gain that the first phase has
+built. The sink
 reference of lah_envdet now reaches the pair sinks through a pole near 60 kHz. Most of the
 hold noise is the own noise of the two pair sinks (93 uV each), which the max detector passes
 as common mode, then the reference diode through the envelope sink (51 uV) and the tap
@@ -77,7 +90,7 @@ resistor of hold A (45 uV).
 | Run | Command | Corner |
 |---|---|---|
 | mc_dac, mc_detector | `make mc SEEDS=30`, whose tables are in Mismatch at the slow, cold corner | ss_cold, seeds 1 to 30 |
-| noise_detector | `signoff sim benches/mc.toml noise_detector --corner ss_cold --out build/noise/after_noise_ss_cold` | ss_cold |
+| noise_detector, noise_comparator | `signoff sim benches/mc.toml noise_detector noise_comparator --corner ss_cold --samples 0 --out build/noise/after_comparator_ss_cold` | ss_cold |
 | trim | `signoff sim benches/blocks.toml trim --corner ss_cold`, and with `--samples 10` | ss_cold |
 | copy of trim | the trim deck with its unit loads at 135 x 0.75 um, 10 samples | ss_cold |
 
@@ -95,14 +108,8 @@ resistor of hold A (45 uV).
 - The I/Q ratio before trim spreads by 0.11 dB sigma over the samples. lah_trim builds its unit
   groups with m, and copies made with m share one mismatch draw, so this spread is wider than
   the silicon's. It is well inside the trim range either way.
-- The noise is small-signal at an operating point without drive. The comparator noise is an
-  assumption.
-- The noise term is for lah_envdet with the filtered sink reference, but mc_detector has not
-  been rerun with it. The band and the mean hold gain are those of the previous detector,
-  whose hold gain at ss_cold was 16.4 mV/dB against 16.8 mV/dB now (envdet, no mismatch).
-- On the extracted core as drawn so far, the sign pairs carry a systematic part (Q-/Q+ at
-  -0.027 dB without mismatch), and the worst of 10 samples reached 0.062 dB, as set out in Sign pairs on
-  the extracted core. The budget above holds for the schematic only.
+- The noise is small-signal at an operating point without drive, and the comparator's is that
+  of a frozen first phase.
 - The sign pairs come from the configuration's tolerances (trtol 20, 40 ps). A copy of the
   signpair deck at trtol 7 and a 10 ps step read them within 0.0035 dB over seeds 1 to 3, and
   the amplitudes 0.7 % higher.

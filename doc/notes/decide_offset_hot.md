@@ -36,7 +36,7 @@ nfet pair 4 x 0.6 um. Runs on the present netlists, extracted core, 10 samples e
 
 | Run | Wrong decisions | rms offset at the holds | Worst | Decision delay |
 |---|---|---|---|---|
-| `signoff sim benches/crossed.toml decide --corner ss_hot --samples 10` | none | 182 uV | 305 uV | 1.09 to 1.17 ns |
+| `signoff sim benches/crossed.toml decide --corner ss_hot --samples 10` | none | 182 uV | 304 uV | 1.09 to 1.17 ns |
 | `signoff sim signoff/lahstack.toml decide --corner ss_cold` (row decide_wrong_mismatch) | none | 113 uV | 199 uV | 0.99 to 1.10 ns |
 
 At ss_cold the worst sample had read 402 uV with the former pair. The decision still ends about
