@@ -74,9 +74,9 @@ First review
      - moderate
      - Extracted runs and faults on long rows took CI to 66 minutes.
      - Faults aimed at short benches, the longest rows first.
-     - The signoff wall time in the CI log. With the core extracted, txrun takes 33 minutes a
-       corner and dac over 40, so the clean-clone run took 58 minutes on 8 cores. The
-       run time is on the pending list.
+     - The signoff wall time in the CI log. Finger by finger, the extracted core took txrun to 33
+       minutes a corner and the clean-clone run to 58 minutes; with its parallel fingers merged
+       the clean-clone run took 24 minutes on 8 cores (Run time of the extracted core).
 
 Second review
 -------------
@@ -144,8 +144,9 @@ column are those of the clean-clone signoff run.
        device.
      - Copies of the two well diode models without rs in lah_stack, ``set xtrtol=20`` in the
        configuration, 100 ohm after each bridge.
-     - txrun and dac at every corner inside CI. Run alone with signoff sim they took 6.8 to 7.4
-       and 8.1 to 8.8 CPU-minutes a corner.
+     - txrun and dac at every corner inside CI. Run alone with signoff sim on the schematic they
+       took 6.8 to 7.4 and 8.1 to 8.8 CPU-minutes a corner; on the extracted core with its fingers
+       merged, txrun at ss_cold took 7.0 minutes and dac at tt 8.6 (two benches at once).
    * - F2
      - serious
      - DAC units of 45 um2 mismatch by about 0.76 % a unit, so the worst sign pair with a perfect

@@ -41,28 +41,25 @@ that printed it is named in the first column.
 | Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 25.1 | 25.4 | 23.1 |
 | Stack supply power at full code and 2.4 V, mW (pa) | | 37.2 | 41.5 | 44.2 |
 | Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.8 | |
-| Smallest code step of any DAC, LSB (dac) | at least 0 | not measured | not measured | not measured |
-| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | not measured | not measured | not measured |
+| Smallest code step of any DAC, LSB (dac) | at least 0 | 0.879 | 0.864 | 0.869 |
+| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.137 | 0.149 | 0.163 |
 | Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.49 | 1.52 | 1.54 |
 | Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.22 | 1.30 | 1.30 |
 | Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.00 | 1.09 |
 | Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.06 | 1.07 | 1.09 |
 | Peak Vds of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 1.14 | 1.11 | 1.07 |
 | Peak Vgd of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 0.54 | 0.60 | 0.69 |
-| Worst untrimmed sign pair at code 12 over 10 samples, dB (signpair) | at most 0.06 | 0.036 | | |
+| Worst untrimmed sign pair at code 12 over 10 samples, dB (signpair) | at most 0.06 | 0.035 | | |
 | Wrong decisions, holds at +-0.5 and +-1 mV, code-12 drive of the corner (decide) | 0 | 0 | 0 | 0 |
 | Wrong decisions over 10 mismatch samples (decide) | 0 | 0 | | |
-| Worst comparator offset over the preamp gain of 10 samples, uV (decide) | | 402 | | |
+| Worst comparator offset over the preamp gain of 10 samples, uV (decide) | | 199 | | |
 | Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 28.2 | 35.4 | 43.0 |
 | Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.044 | | |
 | Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
 
-The dac rows were not measured in the clean-clone run: on the extracted core the dac bench ran
-past its 40-minute limit, and txrun took 33 minutes a corner, against 8.5 and 7 on the
-schematic. Their limits are raised to 75 and 60 minutes, and the run time is on the pending
-list. The last dac figures, from the schematic at tt before the core was drawn (`make
-accuracy`), are 0.172 LSB of DNL and a smallest step of 0.880 LSB. The whole of `make test` took
-58 minutes on 8 cores and ended in SIGNOFF FAIL for `signoff/lahstack.toml` on those two rows.
+The clean-clone `.ci/run` took 24 minutes on 8 cores (1,424 s, of which 1,074 s for the rows
+of `signoff/lahstack.toml`) and ended in SIGNOFF PASS for `signoff/lah_core.toml` and SIGNOFF
+OPEN for `signoff/lahstack.toml`, every failure on the pending list.
 
 lah_core measures 239.7 by 374.5 um. It passes DRC in the kit's KLayout deck and Magic's full
 rules and matches its schematic in LVS (`signoff run signoff/lah_core.toml`, SIGNOFF PASS).

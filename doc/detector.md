@@ -79,12 +79,14 @@ level plus and minus half the difference, and presets the SR latch to the wrong 
 | envdet.step_mv (0.2 dB) | 3.17 | 3.60 | 3.65 |
 | envdet.power_envdet_mw | 0.66 | 0.97 | 1.37 |
 | decide.wrong | 0 | 0 | 0 |
-| decide.preamp_gain | 24.5 | 26.1 | 26.7 |
-| decide.decision_delay_ns | 0.63 | 0.47 | 0.37 |
+| decide.preamp_gain | 24.1 | 25.7 | 26.2 |
+| decide.decision_delay_ns | 1.04 | 0.71 | 0.58 |
 | decide.power_chain_mw | 0.90 | 1.34 | 1.92 |
 
 Over the 10 mismatch samples of decide at ss_cold every case decided right, and the
-comparator offset over the preamp gain reached 402 uV (comparator_uv).
+comparator offset over the preamp gain reached 199 uV (comparator_uv). The comparator's input
+pair is 8 x 1 um and its latch nfet pair 4 x 0.6 um, so that the same holds at ss, 85 C and
+2.4 V, where the preamp gain falls to about 16 (Comparator offset at the slow, hot crossing).
 
 The settling figures are the hold value 40 ns after a 0.2 dB step of the drain amplitude
 (20 ns of waiting, then 20 ns of tracking) against its value 100 ns later. At 15 mV/dB, the

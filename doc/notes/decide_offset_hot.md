@@ -32,12 +32,13 @@ baseline on the present netlists.
 ## Fix
 
 The second attempt is taken: lah_sacmp's input pair is 8 x 1 um (two fingers) and its latch
-nfet pair 4 x 0.6 um. Runs on the present netlists, extracted core, 10 samples each:
+nfet pair 4 x 0.6 um. Runs on the present netlists, extracted core, 10 samples each (the
+column of spread is the sigma that signoff prints):
 
 | Run | Wrong decisions | rms offset at the holds | Worst | Decision delay |
 |---|---|---|---|---|
 | `signoff sim benches/crossed.toml decide --corner ss_hot --samples 10` | none | 182 uV | 304 uV | 1.09 to 1.17 ns |
-| `signoff sim signoff/lahstack.toml decide --corner ss_cold` (row decide_wrong_mismatch) | none | 113 uV | 199 uV | 0.99 to 1.10 ns |
+| row decide_wrong_mismatch at ss_cold, clean-clone CI | none | 114 uV | 199 uV | 0.99 to 1.10 ns |
 
 At ss_cold the worst sample had read 402 uV with the former pair. The decision still ends about
 9 ns before cmp is captured. The comparator's own noise at ss_cold, over the 283 ps in which
