@@ -2,21 +2,25 @@ noise_comparator: noise of the comparator referred to its inputs, while they int
 * A decision of the StrongARM latch starts with the input pair discharging the two integrating
 * nodes from vdd_lo; the latch pairs take over once a node has fallen about a threshold, and
 * the outputs start to fall. The transient below gives the length of that first phase at this
-* corner, from the clock edge until an output has fallen 0.1 V. The .noise run then
-* freezes the latch in it: both outputs at their precharge level and both integrating nodes
-* held halfway down their fall in that phase, so that the difference of the currents that the pair pushes into
-* them, scaled to a voltage, is what .noise refers to the differential input. The hold
-* resistors are noiseless and switch between 1 mohm (frozen) and 1 Pohm (free).
+* corner, from the clock edge until an output has fallen 0.1 V. The .noise run then freezes
+* the latch in it: both outputs at their precharge level and both integrating nodes held
+* halfway down their fall in that phase, so that the difference of the currents that the pair
+* pushes into them, scaled to a voltage, is what .noise refers to the differential input. The
+* hold resistors are noiseless and switch between 1 mohm (frozen) and 1 Pohm (free).
 .param frozen = 0
 .param node_drop = 0
 .param cm = {0.8*vdd_lo}
 
 vsup vdd_cmp 0 {vdd_lo}
-* cclk stays high for .noise, and rises at 2 ns in the transient
-vck cclk 0 dc {vdd_lo} pulse(0 {vdd_lo} 2n 50p 50p 10n 20n)
+* cclk stays high for .noise, and rises at 2 ns in the transient, with 100 ps edges from
+* 200 ohm as from the controller's bridge
+vck ck_src 0 dc {vdd_lo} pulse(0 {vdd_lo} 2n 100p 100p 10n 20n)
+rck ck_src cclk 200
 
 * INPUTS
-* vd is the differential input, split evenly about the common mode that the preamp gives
+* vd is the differential input, split evenly about the common mode that the preamp gives. The
+* sources are ideal on purpose: the noise is referred to these inputs, and the preamp's own
+* output noise is counted in noise_detector.
 vcm cmn 0 {cm}
 vd vd 0 dc 0 ac 1
 ep inp cmn vd 0 0.5

@@ -1,7 +1,8 @@
 # Parallel fingers of an extracted netlist, merged into one device each.
 #
-# Magic writes every finger of a drawn transistor as a device of its own and gives the whole
-# diffusion area and perimeter of a node to one of them. A group of fingers on the same gate,
+# Magic writes every finger of a drawn transistor as a device of its own, each with the
+# diffusion that it reads for that finger, so the fingers of one transistor differ in ad, as,
+# pd and ps (and a shorted dummy may carry a large node). A group of fingers on the same gate,
 # bulk and pair of source/drain nets, of one model, w and l, is one device with m equal to the
 # number of fingers, whose ad, as, pd and ps share out each node's total evenly: m times each
 # value gives back the node's total, so junction capacitance and leakage are unchanged. The

@@ -198,22 +198,13 @@ proc mc::read_steps {path} {
 
 # NOISE
 
-# RMS of the difference of two samples of a noise, taken delay seconds
-# apart, from its spectral density (V/sqrt(Hz)) at increasing frequencies.
-# The power density is linear between points, and the weight
-# 2 (1 - cos(2 pi f delay)) is integrated exactly on each segment. A delay
-# of 0 gives the RMS of one sample instead.
-proc mc::sampled_noise {frequencies density delay} {
-    variable ::lahmeas::pi
+# The segments {f0 p0 f1 p1} of a spectral density (V/sqrt(Hz)) given at
+# increasing frequencies, with p the power density (V^2/Hz) at each end.
+proc mc::Segments {frequencies density} {
     if {[llength $frequencies] != [llength $density] || [llength $frequencies] < 2} {
         error "a spectrum needs two or more frequencies, each with a density"
     }
-    CheckNumber delay $delay
-    if {$delay < 0} {
-        error "delay must not be negative, got $delay"
-    }
-    set k [expr {2.0 * $pi * $delay}]
-    set sum 0.0
+    set segments {}
     set f0 {}
     foreach f $frequencies value $density {
         CheckNumber frequency $f
@@ -223,19 +214,40 @@ proc mc::sampled_noise {frequencies density delay} {
             if {$f <= $f0} {
                 error "frequencies do not increase at $f"
             }
-            set slope [expr {($p - $p0) / ($f - $f0)}]
-            set plain [expr {0.5 * ($p + $p0) * ($f - $f0)}]
-            if {$delay == 0} {
-                set sum [expr {$sum + $plain}]
-            } else {
-                # integral of (p0 + slope (x - f0)) cos(k x) over the segment
-                set cosine [expr {($p * sin($k * $f) - $p0 * sin($k * $f0)) / $k
-                    + $slope * (cos($k * $f) - cos($k * $f0)) / ($k * $k)}]
-                set sum [expr {$sum + 2.0 * ($plain - $cosine)}]
-            }
+            lappend segments [list $f0 $p0 $f $p]
         }
         set f0 $f
         set p0 $p
+    }
+    return $segments
+}
+
+# RMS of the difference of two samples of a noise, taken delay seconds
+# apart, from its spectral density (V/sqrt(Hz)) at increasing frequencies.
+# The power density is linear between points, and the weight
+# 2 (1 - cos(2 pi f delay)) is integrated exactly on each segment. A delay
+# of 0 gives the RMS of one sample instead.
+proc mc::sampled_noise {frequencies density delay} {
+    variable ::lahmeas::pi
+    set segments [Segments $frequencies $density]
+    CheckNumber delay $delay
+    if {$delay < 0} {
+        error "delay must not be negative, got $delay"
+    }
+    set k [expr {2.0 * $pi * $delay}]
+    set sum 0.0
+    foreach segment $segments {
+        lassign $segment f0 p0 f p
+        set slope [expr {($p - $p0) / ($f - $f0)}]
+        set plain [expr {0.5 * ($p + $p0) * ($f - $f0)}]
+        if {$delay == 0} {
+            set sum [expr {$sum + $plain}]
+        } else {
+            # integral of (p0 + slope (x - f0)) cos(k x) over the segment
+            set cosine [expr {($p * sin($k * $f) - $p0 * sin($k * $f0)) / $k
+                + $slope * (cos($k * $f) - cos($k * $f0)) / ($k * $k)}]
+            set sum [expr {$sum + 2.0 * ($plain - $cosine)}]
+        }
     }
     return [expr {sqrt(max($sum, 0.0))}]
 }
@@ -247,38 +259,26 @@ proc mc::sampled_noise {frequencies density delay} {
 # integrated by Simpson's rule on a fixed 32 intervals.
 proc mc::window_noise {frequencies density window} {
     variable ::lahmeas::pi
-    if {[llength $frequencies] != [llength $density] || [llength $frequencies] < 2} {
-        error "a spectrum needs two or more frequencies, each with a density"
-    }
+    set segments [Segments $frequencies $density]
     CheckNumber window $window
     if {$window <= 0} {
         error "window must be positive, got $window"
     }
     set intervals 32
     set sum 0.0
-    set f0 {}
-    foreach f $frequencies value $density {
-        CheckNumber frequency $f
-        CheckNumber density $value
-        set p [expr {$value * $value}]
-        if {$f0 ne ""} {
-            if {$f <= $f0} {
-                error "frequencies do not increase at $f"
-            }
-            set h [expr {($f - $f0) / $intervals}]
-            set part 0.0
-            for {set i 0} {$i <= $intervals} {incr i} {
-                set x [expr {$f0 + $i * $h}]
-                set power [expr {$p0 + ($p - $p0) * $i / double($intervals)}]
-                set arg [expr {$pi * $x * $window}]
-                set weight [expr {$arg == 0 ? 1.0 : pow(sin($arg) / $arg, 2)}]
-                set factor [expr {($i == 0 || $i == $intervals) ? 1 : (($i % 2) ? 4 : 2)}]
-                set part [expr {$part + $factor * $power * $weight}]
-            }
-            set sum [expr {$sum + $part * $h / 3.0}]
+    foreach segment $segments {
+        lassign $segment f0 p0 f p
+        set h [expr {($f - $f0) / $intervals}]
+        set part 0.0
+        for {set i 0} {$i <= $intervals} {incr i} {
+            set x [expr {$f0 + $i * $h}]
+            set power [expr {$p0 + ($p - $p0) * $i / double($intervals)}]
+            set arg [expr {$pi * $x * $window}]
+            set weight [expr {$arg == 0 ? 1.0 : pow(sin($arg) / $arg, 2)}]
+            set factor [expr {($i == 0 || $i == $intervals) ? 1 : (($i % 2) ? 4 : 2)}]
+            set part [expr {$part + $factor * $power * $weight}]
         }
-        set f0 $f
-        set p0 $p
+        set sum [expr {$sum + $part * $h / 3.0}]
     }
     return [expr {sqrt($sum)}]
 }

@@ -66,24 +66,23 @@ samples taken T apart. Low-frequency noise common to both samples cancels that w
 | Holds | Hold A tracking, v(ha) | 40 ns, A against B | 170 | 170 |
 | Preamp | Compare, v(cmpp, cmpm), stored at the end of auto-zero and read at cclk | 10 ns | 3235 | 134 |
 | Clamps | Auto-zero, v(cmpp, cmpm), stored once | | 928 | 38 |
-| Comparator | First phase of a decision, at its differential input, over the integration window | 283 ps window | 320 | 13 |
+| Comparator | First phase of a decision, at its differential input, over the integration window | 296 ps window | 314 | 13 |
 | Decision | Root-sum-square at the holds | | | 220 |
 
 The preamp and comparator parts are referred to the holds by the mean preamp gain of the mc
 samples (24.2), and the decision noise is turned into dB by the mean hold gain (15.6 mV/dB),
 which gives 0.014 dB rms. The noise_comparator bench first runs lah_sacmp in transient from
-the cclk edge and takes the window as the time until an output has fallen 0.1 V (283 ps at
+the cclk edge and takes the window as the time until an output has fallen 0.1 V (296 ps at
 ss_cold). It then freezes the latch halfway down that phase (integrating nodes held by
 noiseless sources at 1.16 V, outputs at vdd_lo) and runs .noise from the differential input
 to the difference of the currents that the input pair pushes into the held nodes. The post
 script integrates the input-referred density weighted by sinc^2(pi f T) for that window T,
 which is the noise of a current integrated over T and divided by it. Noise of the latch
 pairs after the first phase is left out; it is divided by the gain that the first phase has
-built. The sink
-reference of lah_envdet now reaches the pair sinks through a pole near 60 kHz. Most of the
-hold noise is the own noise of the two pair sinks (93 uV each), which the max detector passes
-as common mode, then the reference diode through the envelope sink (51 uV) and the tap
-resistor of hold A (45 uV).
+built. The sink reference of lah_envdet now reaches the pair sinks through a pole near
+60 kHz. Most of the hold noise is the own noise of the two pair sinks (93 uV each), which the
+max detector passes as common mode, then the reference diode through the envelope sink
+(51 uV) and the tap resistor of hold A (45 uV).
 
 ## Runs
 
@@ -105,7 +104,7 @@ resistor of hold A (45 uV).
   last and was not run.
 - The detector runs at the code-12 drain amplitude of ss_cold (0.80 V a side) from bench
   sources, not behind the stack.
-- The I/Q ratio before trim spreads by 0.11 dB sigma over the samples. lah_trim builds its unit
+- The I/Q ratio before trim spreads by 0.12 dB sigma over the samples. lah_trim builds its unit
   groups with m, and copies made with m share one mismatch draw, so this spread is wider than
   the silicon's. It is well inside the trim range either way.
 - The noise is small-signal at an operating point without drive, and the comparator's is that

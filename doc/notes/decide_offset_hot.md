@@ -41,6 +41,5 @@ column of spread is the sigma that signoff prints):
 | row decide_wrong_mismatch at ss_cold, clean-clone CI | none | 114 uV | 199 uV | 0.99 to 1.10 ns |
 
 At ss_cold the worst sample had read 402 uV with the former pair. The decision still ends about
-9 ns before cmp is captured. The comparator's own noise at ss_cold, over the 283 ps in which
-its inputs integrate, is 320 uV rms at its inputs (noise_comparator, Calibration budget),
-against 388 uV with the former pair.
+9 ns before cmp is captured. The comparator's own noise at ss_cold, over the 296 ps in which
+its inputs integrate, is 314 uV rms at its inputs (noise_comparator, Calibration budget).

@@ -130,6 +130,9 @@ from copies of the decks in build/noise/dev.
 
 - Everything is schematic. The detector is not drawn.
 - The noise is a .noise estimate at an operating point without drive.
-- The decide runs had no mismatch, and mc_detector was not rerun with the new detector, so
-  the band of the budget and the mean hold gain (15.8 mV/dB) are those of the old one.
-- cmrr_db keeps 4.6 dB above its limit at ss_cold, against 14 dB before.
+- The decide runs above had no mismatch. mc_detector has since been rerun with this detector
+  (`make mc SEEDS=30`): band 0.034 dB at worst, mean hold gain 15.6 mV/dB, and a hold
+  asymmetry of 260 uV on average, against 38 uV with the old detector. With the comparator
+  noise simulated as well, the budget sums to 0.195 dB worst case (Calibration budget).
+- In the table above cmrr_db keeps 4.6 dB above its limit at ss_cold, against 14 dB before.
+  envdet now runs at abstol 1e-12 and vntol 1e-7, and the clean-clone run read 28.2 dB there.

@@ -31,12 +31,14 @@ The timestep and the iteration count did not change: the cost was the device eva
 `make extract` runs `signoff extract` and then layout/merge_fingers.tcl, which merges each group
 of fingers on the same gate, bulk, source/drain pair, model, w and l into one device with m set
 to the number of fingers, and shares each node's total diffusion area and perimeter evenly
-among them (Magic gives a node's whole area to one finger), so junction capacitance and leakage
-are unchanged. It sets mult to the same count, because the kit's transistors draw one
-mismatch value an instance with a sigma over sqrt(l w mult): with m alone, a merged device
-took one finger's draw at one finger's spread for all its fingers. Shorted dummies are dropped. Resistors, capacitors and the order of the lines
-stay as Magic wrote them. signoff/lahstack.toml names the result as lah_core's `extracted`
-netlist; signoff matches it against the schematic (LVS) before any bench runs.
+among them, so junction capacitance and leakage are unchanged. (Magic gives each finger the
+diffusion that it reads for it, so an outer finger's source differs from an inner one's; on a
+shorted vss dummy it put 3,268 um2.) It sets mult to the same count, because the kit's
+transistors draw one mismatch value an instance with a sigma over sqrt(l w mult): with m alone,
+a merged device took one finger's draw at one finger's spread for all its fingers. Shorted
+dummies are dropped. Resistors, capacitors and the order of the lines stay as Magic wrote them.
+signoff/lahstack.toml names the result as lah_core's `extracted` netlist; signoff matches it
+against the schematic (LVS) before any bench runs.
 
 Checks of the merged netlist against the one finger by finger:
 
@@ -52,10 +54,11 @@ Checks of the merged netlist against the one finger by finger:
 
 With the merged netlist, dac at tt took 516 s and txrun at ss_cold 421 s (`signoff sim`, two
 benches side by side), and the clean-clone `.ci/run` took 1,424 s on 8 cores, 1,074 s of it for
-the rows of signoff/lahstack.toml, with dac_dnl and dac_monotonic met at every corner. signoff/lah_core.toml still signs the core off on the netlist finger by
-finger, so pa runs on both in every CI run.
+the rows of signoff/lahstack.toml, with dac_dnl and dac_monotonic met at every corner.
+signoff/lah_core.toml still signs the core off on the netlist finger by finger, so pa runs on
+both in every CI run; at ss_cold and 2.4 V both read 9.703 dBm.
 
-Magic's own `ext2spice merge aggressive` was tried first and is not used: it writes the merged
-device with M set and keeps one finger's ad and as, and a node that held its whole area on one
-finger gets it M times (the I+ DAC's source node sip came out with 15,926 um2 of diffusion
-against 368 um2 finger by finger).
+Magic's own `ext2spice merge aggressive` was tried first and is not used: its merged devices
+carry M, but their ad, as, pd and ps do not follow it. Summed with M as ngspice counts them,
+the I+ DAC's source node sip came out with 15,926 um2 of diffusion against 368 um2 finger by
+finger.
