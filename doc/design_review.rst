@@ -76,7 +76,7 @@ First review
      - Faults aimed at short benches, the longest rows first.
      - The signoff wall time in the CI log. Finger by finger, the extracted core took txrun to 33
        minutes a corner and the clean-clone run to 58 minutes; with its parallel fingers merged
-       the clean-clone run took 24 minutes on 8 cores (Run time of the extracted core).
+       the clean-clone run took 22 minutes on 8 cores (Run time of the extracted core).
 
 Second review
 -------------

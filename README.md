@@ -57,7 +57,7 @@ that printed it is named in the first column.
 | Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.044 | | |
 | Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
 
-The clean-clone `.ci/run` took 24 minutes on 8 cores (1,424 s, of which 1,074 s for the rows
+The clean-clone `.ci/run` took 22 minutes on 8 cores (1,326 s, of which 977 s for the rows
 of `signoff/lahstack.toml`) and ended in SIGNOFF PASS for `signoff/lah_core.toml` and SIGNOFF
 OPEN for `signoff/lahstack.toml`, every failure on the pending list.
 

@@ -53,7 +53,7 @@ Checks of the merged netlist against the one finger by finger:
   `make mc`, which is how the missing mult showed.
 
 With the merged netlist, dac at tt took 516 s and txrun at ss_cold 421 s (`signoff sim`, two
-benches side by side), and the clean-clone `.ci/run` took 1,424 s on 8 cores, 1,074 s of it for
+benches side by side), and the clean-clone `.ci/run` took 1,326 s on 8 cores, 977 s of it for
 the rows of signoff/lahstack.toml, with dac_dnl and dac_monotonic met at every corner.
 signoff/lah_core.toml still signs the core off on the netlist finger by finger, so pa runs on
 both in every CI run; at ss_cold and 2.4 V both read 9.703 dBm.
