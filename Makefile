@@ -3,9 +3,9 @@ CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex datasheet clean
+.PHONY: all rtl model tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex datasheet clean
 
-all: rtl
+all: rtl model
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -13,6 +13,15 @@ rtl: $(VVP)
 $(VVP): rtl/lah_ctrl.sv rtl/lah_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s lah_ctrl_cosim -o $@ rtl/lah_ctrl_cosim.sv rtl/lah_ctrl.sv
+
+# ENVELOPE MODEL
+OSDI := build/model/lah_env.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/lah_env.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # MEASUREMENT CODE
 tcl:
@@ -22,10 +31,10 @@ benches/dac.vec: benches/dac_vec.tcl
 	tclsh benches/dac_vec.tcl
 
 # SIMULATION
-typ: rtl extract
+typ: rtl model extract
 	signoff sim $(CONFIG) txrun --corner tt
 
-corners: rtl extract
+corners: rtl model extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
 
 # CROSSED CORNERS
@@ -35,7 +44,7 @@ CROSSED_CORNERS := tt ss_hot ff_cold sf fs ff_rc_high
 CROSSED_BENCHES := ladder lodrv trim pa stress_zero envdet decide
 CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
-crossed: extract
+crossed: model extract
 	$(MAKE) crossed-logs
 
 crossed-logs: $(CROSSED_LOGS)
@@ -51,7 +60,7 @@ build/crossed/%.log:
 # pa, dac and txrun once at tt with trtol 7 and a 10 ps maximum step, beside the configuration's settings
 ACCURACY := build/accuracy
 
-accuracy: rtl extract
+accuracy: rtl model extract
 	tclsh benches/accuracy.tcl
 	signoff sim $(ACCURACY)/accuracy.toml pa_tight --corner tt --at vdd=2.4,3.0 --out $(ACCURACY)/pa_tight > $(ACCURACY)/pa_tight.log 2>&1
 	signoff sim $(CONFIG) pa --corner tt --out $(ACCURACY)/pa > $(ACCURACY)/pa.log 2>&1
@@ -60,7 +69,7 @@ accuracy: rtl extract
 	signoff sim $(ACCURACY)/accuracy.toml txrun_tight --corner tt --out $(ACCURACY)/txrun_tight > $(ACCURACY)/txrun_tight.log 2>&1
 	signoff sim $(CONFIG) txrun --corner tt --out $(ACCURACY)/txrun > $(ACCURACY)/txrun.log 2>&1
 
-test: rtl tcl extract
+test: rtl model tcl extract
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # LAYOUT
@@ -79,24 +88,33 @@ extract: layout
 	signoff extract signoff/lah_core.toml lah_core
 	tclsh layout/merge_fingers.tcl build/extracted/lah_core.spice build/extracted/lah_core_sim.spice lah_core
 
-pex: extract
+pex: model extract
 	signoff sim signoff/lah_core.toml pa --corner tt --out build/layout/pa_core
 	signoff sim $(CONFIG) pa --corner tt --out build/layout/pa_lahstack
 
 # MISMATCH
 SEEDS := 30
 
-mc: extract
+mc: model extract
 	rm -rf build/mc/run
 	status=0; \
 	signoff sim benches/mc.toml mc_dac mc_detector --corner ss_cold --samples $(SEEDS) -j 3 --out build/mc/run || status=1; \
 	tclsh tcl/mc_report.tcl build/mc/run $(SEEDS) doc/mc.md || status=1; \
 	exit $$status
 
-# NOT BUILT YET
-cal datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# CALIBRATION OVER MISMATCH
+# the cal row's bench over the 30 samples, all its figures and failures in doc/cal.md
+cal: rtl model extract
+	rm -rf build/cal
+	status=0; \
+	signoff sim $(CONFIG) cal --corner ss_cold --samples $(SEEDS) -j 8 --out build/cal || status=1; \
+	tclsh tcl/cal_report.tcl build/cal $(SEEDS) doc/cal.md || status=1; \
+	exit $$status
+
+# DATASHEET
+# from the last sign-off run in build/signoff, that of make test
+datasheet:
+	tclsh tcl/datasheet.tcl build/signoff doc
 
 clean:
 	rm -rf build

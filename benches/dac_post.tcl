@@ -15,6 +15,7 @@ set values [lahmeas::column $data v(rf)]
 
 set dnl_worst 0.0
 set step_worst Inf
+set table {}
 foreach dac {ip im qp qm} slot {0 1 2 3} {
     set windows {}
     for {set code 0} {$code < 16} {incr code} {
@@ -25,6 +26,7 @@ foreach dac {ip im qp qm} slot {0 1 2 3} {
     foreach point [lahmeas::demodulate $times $values $flo $cycles $windows] {
         lappend amplitudes [expr {hypot([lindex $point 0], [lindex $point 1])}]
     }
+    lappend table $amplitudes
     set linearity [lahmeas::dac_linearity $amplitudes]
     puts [format "dnl_%s_lsb = %.4f" $dac [dict get $linearity dnl_max_lsb]]
     puts [format "step_min_%s_lsb = %.4f" $dac [dict get $linearity step_min_lsb]]
@@ -34,3 +36,11 @@ foreach dac {ip im qp qm} slot {0 1 2 3} {
 }
 puts [format "dnl_max_lsb = %.4f" $dnl_worst]
 puts [format "step_min_lsb = %.4f" $step_worst]
+
+# AMPLITUDE TABLE
+set channel [open [file join $folder dac_codes.txt] w]
+puts $channel "code ip im qp qm"
+for {set code 0} {$code < 16} {incr code} {
+    puts $channel [format "%d %.6f %.6f %.6f %.6f" $code {*}[lmap amplitudes $table {lindex $amplitudes $code}]]
+}
+close $channel

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. tcl lahmeas.tcl]
+source [file join [file dirname [info script]] .. tcl spicerun.tcl]
 
 # The detector benches drive the drains with the code-12 amplitude of their own corner and
 # sample, so this runs the whole transmitter at I+ code 12 first and passes the amplitude on
@@ -14,36 +15,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set root [pwd]
-set folder $env(SIGNOFF_DIR)
+set folder [file normalize $env(SIGNOFF_DIR)]
 set deck [file join $root benches $bench.sp]
 if {![file readable $deck]} {
     error "no deck $deck"
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Runs one deck in the run folder and echoes its log, so that signoff reads its figures and
-# errors. A non-zero exit of ngspice fails the bench.
-proc run_spice {folder name text} {
-    write_file [file join $folder $name.sp] $text
-    set status [catch {exec -ignorestderr ngspice -b $name.sp > $name.log 2>@1} message]
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
-    puts $log
-    if {$status} {
-        error "ngspice failed on $name.sp: $message"
-    }
-}
-
 # CODE 12
 cd $folder
 set includes ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-run_spice $folder code12 "code12: drain amplitude of the whole transmitter at I+ code 12
+spicerun::run $folder code12 "code12: drain amplitude of the whole transmitter at I+ code 12
 $includes.include $root/spice/lah_tx.spice
 .include $root/benches/lah_bench.spice
 
@@ -93,11 +74,7 @@ if {!($a12 > 0.2 && $a12 < 2.0)} {
     error "code-12 amplitude $a12 V is out of any sane range"
 }
 puts [format "a12_v = %.5f" $a12]
-write_file [file join $folder code12.inc] [format ".param a12 = %.6f\n" $a12]
+spicerun::write_file [file join $folder code12.inc] [format ".param a12 = %.6f\n" $a12]
 
 # DETECTOR
-set channel [open $deck]
-set text [read $channel]
-close $channel
-set title_end [string first \n $text]
-run_spice $folder $bench "[string range $text 0 $title_end]$includes[string range $text $title_end+1 end]"
+spicerun::run $folder $bench [spicerun::deck $deck $includes $root]

@@ -98,3 +98,55 @@ rt3 st3 t3 100
 rt4 st4 t4 100
 rhf shf half 100
 .ends lah_codes
+
+* SWEPT CODES
+* the same drivers with each code read from a node voltage, so that one DC sweep steps
+* through the codes; chalf is 0 or 1
+.subckt lah_swept_codes cip cim cqp cqm ctrim chalf
++ dip0 dip1 dip2 dip3 dim0 dim1 dim2 dim3 dqp0 dqp1 dqp2 dqp3 dqm0 dqm1 dqm2 dqm3
++ t0 t1 t2 t3 t4 half vss
+bip0 sip0 vss v = {vdd_lo}*(floor(floor(v(cip)+0.5)/1)-2*floor(floor(v(cip)+0.5)/2))
+bip1 sip1 vss v = {vdd_lo}*(floor(floor(v(cip)+0.5)/2)-2*floor(floor(v(cip)+0.5)/4))
+bip2 sip2 vss v = {vdd_lo}*(floor(floor(v(cip)+0.5)/4)-2*floor(floor(v(cip)+0.5)/8))
+bip3 sip3 vss v = {vdd_lo}*(floor(floor(v(cip)+0.5)/8)-2*floor(floor(v(cip)+0.5)/16))
+bim0 sim0 vss v = {vdd_lo}*(floor(floor(v(cim)+0.5)/1)-2*floor(floor(v(cim)+0.5)/2))
+bim1 sim1 vss v = {vdd_lo}*(floor(floor(v(cim)+0.5)/2)-2*floor(floor(v(cim)+0.5)/4))
+bim2 sim2 vss v = {vdd_lo}*(floor(floor(v(cim)+0.5)/4)-2*floor(floor(v(cim)+0.5)/8))
+bim3 sim3 vss v = {vdd_lo}*(floor(floor(v(cim)+0.5)/8)-2*floor(floor(v(cim)+0.5)/16))
+bqp0 sqp0 vss v = {vdd_lo}*(floor(floor(v(cqp)+0.5)/1)-2*floor(floor(v(cqp)+0.5)/2))
+bqp1 sqp1 vss v = {vdd_lo}*(floor(floor(v(cqp)+0.5)/2)-2*floor(floor(v(cqp)+0.5)/4))
+bqp2 sqp2 vss v = {vdd_lo}*(floor(floor(v(cqp)+0.5)/4)-2*floor(floor(v(cqp)+0.5)/8))
+bqp3 sqp3 vss v = {vdd_lo}*(floor(floor(v(cqp)+0.5)/8)-2*floor(floor(v(cqp)+0.5)/16))
+bqm0 sqm0 vss v = {vdd_lo}*(floor(floor(v(cqm)+0.5)/1)-2*floor(floor(v(cqm)+0.5)/2))
+bqm1 sqm1 vss v = {vdd_lo}*(floor(floor(v(cqm)+0.5)/2)-2*floor(floor(v(cqm)+0.5)/4))
+bqm2 sqm2 vss v = {vdd_lo}*(floor(floor(v(cqm)+0.5)/4)-2*floor(floor(v(cqm)+0.5)/8))
+bqm3 sqm3 vss v = {vdd_lo}*(floor(floor(v(cqm)+0.5)/8)-2*floor(floor(v(cqm)+0.5)/16))
+bt0 st0 vss v = {vdd_lo}*(floor(floor(v(ctrim)+0.5)/1)-2*floor(floor(v(ctrim)+0.5)/2))
+bt1 st1 vss v = {vdd_lo}*(floor(floor(v(ctrim)+0.5)/2)-2*floor(floor(v(ctrim)+0.5)/4))
+bt2 st2 vss v = {vdd_lo}*(floor(floor(v(ctrim)+0.5)/4)-2*floor(floor(v(ctrim)+0.5)/8))
+bt3 st3 vss v = {vdd_lo}*(floor(floor(v(ctrim)+0.5)/8)-2*floor(floor(v(ctrim)+0.5)/16))
+bt4 st4 vss v = {vdd_lo}*(floor(floor(v(ctrim)+0.5)/16)-2*floor(floor(v(ctrim)+0.5)/32))
+bhf shf vss v = {vdd_lo}*floor(v(chalf)+0.5)
+rip0 sip0 dip0 100
+rip1 sip1 dip1 100
+rip2 sip2 dip2 100
+rip3 sip3 dip3 100
+rim0 sim0 dim0 100
+rim1 sim1 dim1 100
+rim2 sim2 dim2 100
+rim3 sim3 dim3 100
+rqp0 sqp0 dqp0 100
+rqp1 sqp1 dqp1 100
+rqp2 sqp2 dqp2 100
+rqp3 sqp3 dqp3 100
+rqm0 sqm0 dqm0 100
+rqm1 sqm1 dqm1 100
+rqm2 sqm2 dqm2 100
+rqm3 sqm3 dqm3 100
+rt0 st0 t0 100
+rt1 st1 t1 100
+rt2 st2 t2 100
+rt3 st3 t3 100
+rt4 st4 t4 100
+rhf shf half 100
+.ends lah_swept_codes

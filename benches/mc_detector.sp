@@ -50,9 +50,12 @@ save ha hb q qb cmpp cmpm vdd_cmp
 * steps, at the ends of the range, place the zero of the preamp output, and seven halvings
 * of 0.04 dB either side of it find the comparator's flip to 0.0006 dB. Every step goes to
 * mc_detector.txt, and the post script checks that the steps agree. Each transient opens a
-* new plot, so the bounds are kept in variables.
+* new plot, so the bounds are kept in variables. The cal bench runs this deck with four
+* halvings and a 20 ps step, which its 1.5 CPU-minutes a sample allow.
+set trials = ( 0 1 2 3 4 5 6 7 8 )
+set step = 10p
 echo "delta decision resolved hold_diff out_diff" > mc_detector.txt
-foreach count 0 1 2 3 4 5 6 7 8
+foreach count $trials
   if $count eq 0
     set trial = -0.15
   else
@@ -65,7 +68,7 @@ foreach count 0 1 2 3 4 5 6 7 8
   end
   alterparam delta = $trial
   reset
-  tran 10p 118n 0 10p
+  tran $step 118n 0 $step
   meas tran ha_at find v(ha) at=99.5n
   meas tran hb_at find v(hb) at=99.5n
   meas tran pp_at find v(cmpp) at=109.9n

@@ -1,0 +1,298 @@
+source [file join [file dirname [info script]] .. tcl model.tcl]
+source [file join [file dirname [info script]] .. tcl spicerun.tcl]
+
+# The envelope model's benches. Each fits lah_env to transistor runs of its own corner and
+# sample, made here through the sign-off header and netlist, and then runs the model.
+#   agree      full-code output power of the model against the transistors
+#   cal        the wake calibration on the model over one mismatch sample
+#   trim_step  the true I/Q ratio swept across one trim step at three places in the range
+#   qam        16-QAM after the calibration, on the model
+
+if {[llength $argv] != 1 || [lindex $argv 0] ni {agree cal trim_step qam}} {
+    error "usage: tclsh benches/model.tcl agree|cal|trim_step|qam"
+}
+set mode [lindex $argv 0]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD_LO} {
+    if {![info exists env($name)]} {
+        error "$name is not set; run this as a signoff command bench"
+    }
+}
+set root [pwd]
+set folder [file normalize $env(SIGNOFF_DIR)]
+set includes ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+set vdd_lo $env(SIGNOFF_VDD_LO)
+set started [clock milliseconds]
+set flo 915e6
+
+proc transistor_deck {name {changes {}}} {
+    global root includes folder
+    spicerun::run $folder $name [spicerun::deck [file join $root benches $name.sp] $includes $root $changes]
+}
+
+proc model_deck {name} {
+    global root folder vdd_lo
+    set text [spicerun::deck [file join $root benches $name.sp] ".param vdd_lo=$vdd_lo\n" $root]
+    return [spicerun::run $folder $name $text]
+}
+
+# DAC CODE TABLES
+# RF current of each DAC alone at each code; the keep-alive currents of a sign pair
+# cancel in the mixer, so code 0 is 0
+
+proc rf_amplitude {name} {
+    global folder flo
+    set data [lahmeas::read_wrdata [file join $folder $name.txt] {time idiff}]
+    set times [lahmeas::column $data time]
+    lassign [lahmeas::fundamental $times [lahmeas::column $data idiff] $flo 8 [lindex $times end]] amplitude
+    return $amplitude
+}
+
+proc rf_tables {codes} {
+    set changes {}
+    if {$codes ne "all"} {
+        set changes [list [list {set codes = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )} "set codes = ( $codes )"]]
+    }
+    transistor_deck model_rf $changes
+    set tables {}
+    foreach dac {ip im qp qm} {
+        set table {0.0}
+        for {set code 1} {$code < 16} {incr code} {
+            if {$codes eq "all" || $code in $codes} {
+                lappend table [rf_amplitude model_rf_$dac$code]
+            } else {
+                lappend table 0.0
+            }
+        }
+        dict set tables $dac $table
+        puts [format "rf12_%s_ma = %.5f" $dac [expr {[lindex $table 12] * 1e3}]]
+    }
+    foreach trim {0 31} {
+        dict set tables trim$trim [rf_amplitude model_rf_trim$trim]
+    }
+    return $tables
+}
+
+# Q TRIM
+
+proc trim_table {rf} {
+    global folder
+    transistor_deck model_trim
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+    }
+    set loaded [model::sweep_currents [file join $folder model_trim.txt] $codes]
+    lappend loaded [lindex [model::sweep_currents [file join $folder model_trim_half.txt] {0 1}] 1]
+    set idle [model::sweep_currents [file join $folder model_trim_idle.txt] {0 31}]
+    set qp [lindex [dict get $rf qp] 12]
+    set trim [model::map_trim [model::trim_table $loaded $idle] \
+        [expr {[dict get $rf trim0] / $qp}] [expr {[dict get $rf trim31] / $qp}]]
+    set gains [dict get $trim gains]
+    puts [format "trim_span_db = %.4f" [expr {20.0 * log10([lindex $gains 31] / [lindex $gains 0])}]]
+    puts [format "trim_half_step = %.4f" [expr {[dict get $trim half] / ([lindex $gains 17] - [lindex $gains 16])}]]
+    return $trim
+}
+
+# DETECTOR BAND
+# the signed flip of the detector, preamp and comparator in dB of drive, by the bisection
+# of make mc with four halvings and a 20 ps step
+
+proc detector_band {} {
+    global folder
+    transistor_deck mc_detector {
+        {{set trials = ( 0 1 2 3 4 5 6 7 8 )} {set trials = ( 0 1 2 3 4 5 )}}
+        {{set step = 10p} {set step = 20p}}
+    }
+    set result [mc::detector_offset [mc::read_steps [file join $folder mc_detector.txt]]]
+    set band [dict get $result flip_db]
+    puts [format "band_db = %.5f" $band]
+    return $band
+}
+
+# COMPRESSION
+# I+ = Q+ through codes 4, 8, 11 and 13 into the board, then full code; the full-code
+# point is not fitted
+
+proc loaded_points {} {
+    global folder flo
+    transistor_deck model_load
+    set data [lahmeas::read_wrdata [file join $folder model_load.txt] {time v(rf)}]
+    set windows {}
+    foreach end {30e-9 65e-9 100e-9 135e-9 170e-9} {
+        lappend windows [list [expr {$end - 10e-9}] [expr {$end - 0.3e-9}]]
+    }
+    set amplitudes {}
+    foreach point [lahmeas::demodulate [lahmeas::column $data time] [lahmeas::column $data v(rf)] $flo 8 $windows] {
+        lappend amplitudes [expr {hypot([lindex $point 0], [lindex $point 1])}]
+    }
+    return $amplitudes
+}
+
+proc drive {tables ip qp} {
+    return [expr {hypot([lindex [dict get $tables ip] $ip], [lindex [dict get $tables qp] $qp])}]
+}
+
+# CALIBRATION ON THE MODEL
+# Reset, released through the two synchronizer flops by 45 ns, the four single-axis
+# symbols at code 12 before the wake, the wake, the same four
+# after done, then any further symbols. Symbols are given mid-cycle and take the next
+# rising edge; each is read 1 ns before the next one takes effect.
+
+set symbol_start 95e-9
+set symbol_time 40e-9
+set wake_time 270e-9
+set after_start 1255e-9
+set single_axis {{12 0} {-12 0} {0 12} {0 -12}}
+
+proc calibrate {more} {
+    global symbol_start symbol_time wake_time after_start single_axis folder vdd_lo
+    set events [list {0 0 0 0 0} {12e-9 1 0 0 0}]
+    set reads {}
+    set time $symbol_start
+    foreach symbol $single_axis {
+        lappend events [list $time 1 0 {*}$symbol]
+        lappend reads [expr {$time + 10e-9 + $symbol_time - 1e-9}]
+        set time [expr {$time + $symbol_time}]
+    }
+    lappend events [list $time 1 0 0 0] [list $wake_time 1 1 0 0] [list [expr {$wake_time + 40e-9}] 1 0 0 0]
+    set time $after_start
+    foreach symbol [concat $single_axis $more] {
+        lappend events [list $time 1 0 {*}$symbol]
+        lappend reads [expr {$time + 10e-9 + $symbol_time - 1e-9}]
+        set time [expr {$time + $symbol_time}]
+    }
+    lappend events [list $time 1 0 0 0]
+    spicerun::write_file [file join $folder model_cal.vec] [model::stimulus $events]
+    model_deck model_cal
+
+    set data [lahmeas::read_wrdata [file join $folder model_cal.txt] \
+        {time v(env) v(yi) v(yq) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(half)}]
+    set threshold [expr {$vdd_lo / 2.0}]
+    set done_read [lindex $reads 4]
+    if {[model::sample $data v(done) $done_read] < $threshold} {
+        error "the calibration on the model had not ended by [expr {$done_read * 1e9}] ns"
+    }
+    set outputs {}
+    foreach t $reads {
+        lappend outputs [list [model::sample $data v(env) $t] [model::sample $data v(yi) $t] [model::sample $data v(yq) $t]]
+    }
+    set state [model::trim_state $data $done_read $threshold]
+    return [dict create outputs $outputs code [dict get $state code] half [dict get $state half]]
+}
+
+proc mismatch_db {outputs} {
+    return [lahmeas::iq_balance_db {*}[lmap output $outputs {lindex $output 0}]]
+}
+
+proc write_card {tables trim gain asat p band} {
+    global folder vdd_lo
+    set card [model::model_card lah_env_fit $tables $trim $gain $asat $p $band]
+    spicerun::write_file [file join $folder model_card.inc] \
+        "$card+ vth=[expr {$vdd_lo / 2.0}] vhigh=$vdd_lo\n"
+}
+
+# The calibration compares single DACs at code 12, where compression acts alike on the
+# two levels, so cal and trim_step run the model linear: 100 ohm, no knee.
+set linear {100.0 1e6 1.0}
+
+switch $mode {
+    agree {
+        set tables [rf_tables all]
+        set trim [trim_table $tables]
+        set measured [loaded_points]
+        set points {}
+        foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
+            lappend points [list [drive $tables $code $code] $amplitude]
+        }
+        set fit [model::fit_compression $points]
+        dict with fit {}
+        puts [format "gain_ohm = %.3f" $gain]
+        puts [format "asat_v = %.4g" $asat]
+        puts [format "sharpness = %.4f" $p]
+        puts [format "fit_rms_db = %.4f" $rms_db]
+        write_card $tables $trim $gain $asat $p 0.0
+        set log [model_deck model_full]
+        set pout_model [mc::read_echo $log pout_model_dbm]
+        set pout [model::dbm [lindex $measured 4]]
+        puts [format "pout_dbm = %.4f" $pout]
+        puts [format "dp_db = %.4f" [expr {abs($pout_model - $pout)}]]
+    }
+    cal {
+        # the calibration drives codes 0 and 12 alone, so the tables hold those two
+        set tables [rf_tables 12]
+        set trim [trim_table $tables]
+        set band [detector_band]
+        write_card $tables $trim {*}$linear $band
+        set result [calibrate {}]
+        set outputs [dict get $result outputs]
+        puts [format "mismatch_before_db = %.4f" [mismatch_db [lrange $outputs 0 3]]]
+        puts [format "mismatch_after_db = %.4f" [mismatch_db [lrange $outputs 4 7]]]
+        puts [format "trim_code = %d" [dict get $result code]]
+        puts [format "half_after_done = %d" [dict get $result half]]
+    }
+    trim_step {
+        # The Q tables are scaled so that I+ and Q+ balance at a chosen point between two
+        # trim codes; eight points across one step at each end of the range and in its middle.
+        set tables [rf_tables 12]
+        set trim [trim_table $tables]
+        set band [detector_band]
+        set gains [dict get $trim gains]
+        set worst_fraction 0.0
+        set worst_residual 0.0
+        set runs 0
+        foreach low {1 15 29} {
+            foreach fraction {0.0625 0.1875 0.3125 0.4375 0.5625 0.6875 0.8125 0.9375} {
+                set balance [expr {[lindex $gains $low] + $fraction * ([lindex $gains $low+1] - [lindex $gains $low])}]
+                set scale [expr {[lindex [dict get $tables ip] 12] / ($balance * [lindex [dict get $tables qp] 12])}]
+                set scaled $tables
+                foreach dac {qp qm} {
+                    dict set scaled $dac [lmap entry [dict get $tables $dac] {expr {$entry * $scale}}]
+                }
+                write_card $scaled $trim {*}$linear $band
+                set result [calibrate {}]
+                set outputs [dict get $result outputs]
+                set code [dict get $result code]
+                set residual [expr {20.0 * log10([lindex $outputs 4 0] / [lindex $outputs 6 0])}]
+                set step_code [expr {min($code, 30)}]
+                set step [expr {20.0 * log10([lindex $gains $step_code+1] / [lindex $gains $step_code])}]
+                set allowed [expr {0.5 * $step + abs($band)}]
+                puts [format "point between %d and %d at %.4f: trim %d, residual %.4f dB, allowed %.4f dB" \
+                    $low [expr {$low + 1}] $fraction $code $residual $allowed]
+                set worst_fraction [expr {max($worst_fraction, abs($residual) / $allowed)}]
+                set worst_residual [expr {max($worst_residual, abs($residual))}]
+                incr runs
+            }
+        }
+        puts [format "points = %d" $runs]
+        puts [format "worst_residual_db = %.4f" $worst_residual]
+        puts [format "worst_fraction = %.4f" $worst_fraction]
+    }
+    qam {
+        set tables [rf_tables all]
+        set trim [trim_table $tables]
+        set band [detector_band]
+        set measured [loaded_points]
+        set points {}
+        foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
+            lappend points [list [drive $tables $code $code] $amplitude]
+        }
+        set fit [model::fit_compression $points]
+        dict with fit {}
+        write_card $tables $trim $gain $asat $p $band
+
+        # 16-QAM at levels 1 and 3, as codes 5 and 15
+        set symbols {}
+        set sent {}
+        foreach i {-3 -1 1 3} {
+            foreach q {-3 -1 1 3} {
+                lappend symbols [list [expr {5 * $i}] [expr {5 * $q}]]
+                lappend sent [list $i $q]
+            }
+        }
+        set result [calibrate $symbols]
+        set constellation [lmap output [lrange [dict get $result outputs] 8 end] {lrange $output 1 2}]
+        puts [format "trim_code = %d" [dict get $result code]]
+        puts [format "evm_pct = %.3f" [lahmeas::evm_percent $constellation $sent]]
+    }
+}
+puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -1,0 +1,3 @@
+name = "psat_2v4"
+figure = "pa.pout_dbm"
+min = 8 dBm

@@ -1,0 +1,1 @@
+* lah_core, extracted by the project

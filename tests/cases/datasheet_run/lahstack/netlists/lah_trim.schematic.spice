@@ -1,0 +1,1 @@
+* lah_trim

@@ -1,0 +1,206 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl model.tcl]
+set cases [file join $here cases]
+
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected value $actual {
+        lassign $pair want tolerance
+        if {![string is double -strict $value] || abs($value - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close close_to
+
+# DC SWEEPS
+
+test sweep-1 {currents of a sweep in order} -body {
+    model::sweep_currents [file join $cases model_sweep.txt] {0 1 2}
+} -match close -result {{4e-4 1e-12} {9e-4 1e-12} {1.4e-3 1e-12}}
+
+test sweep-2 {a sweep out of order fails} -body {
+    model::sweep_currents [file join $cases model_sweep_order.txt] {0 1 2}
+} -returnCodes error -match glob -result {*sweep point is at 2*}
+
+test sweep-3 {a short sweep fails} -body {
+    model::sweep_currents [file join $cases model_sweep.txt] {0 1 2 3}
+} -returnCodes error -match glob -result {*3 sweep points, expected 4}
+
+test sweep-4 {a nan current fails} -body {
+    model::sweep_currents [file join $cases model_sweep_nan.txt] {0 1 2}
+} -returnCodes error -match glob -result {*line 3 is not numeric}
+
+test sweep-5 {a missing column fails} -body {
+    model::sweep_currents [file join $cases model_sweep_header.txt] {0 1}
+} -returnCodes error -match glob -result {*istack*}
+
+test sweep-6 {a missing file fails} -body {
+    model::sweep_currents [file join $cases no_such_sweep.txt] {0}
+} -returnCodes error -match glob -result {*missing or unreadable}
+
+# TRIM
+
+# stack current of a trim whose Q reference is 70 units plus the code, on an idle
+# current that rises from 0.40 to 0.50 mA across the range
+proc trim_currents {{swap {}}} {
+    set loaded {}
+    for {set code 0} {$code < 32} {incr code} {
+        set idle [expr {4e-4 + 1e-4 * $code / 31.0}]
+        lappend loaded [expr {$idle + 6e-3 * (70.0 + $code) / 86.0}]
+    }
+    lappend loaded [expr {4e-4 + 1e-4 * 16.5 / 31.0 + 6e-3 * 86.5 / 86.0}]
+    if {[llength $swap] == 2} {
+        lassign $swap first second
+        set value [lindex $loaded $first]
+        lset loaded $first [lindex $loaded $second]
+        lset loaded $second $value
+    }
+    return $loaded
+}
+
+test trim-1 {gains relative to trim 16 and the half cell} -body {
+    set trim [model::trim_table [trim_currents] {4e-4 5e-4}]
+    set gains [dict get $trim gains]
+    list [lindex $gains 0] [lindex $gains 16] [lindex $gains 31] [dict get $trim half]
+} -match close -result [list [list [expr {70.0 / 86.0}] 1e-9] {1.0 1e-12} \
+    [list [expr {101.0 / 86.0}] 1e-9] [list [expr {0.5 / 86.0}] 1e-9]]
+
+test trim-2 {a trim that falls from one code to the next fails} -body {
+    model::trim_table [trim_currents {7 8}] {4e-4 5e-4}
+} -returnCodes error -match glob -result {*does not rise from code 7 to 8}
+
+test trim-3 {a short sweep fails} -body {
+    model::trim_table [lrange [trim_currents] 0 31] {4e-4 5e-4}
+} -returnCodes error -match glob -result {*33 points*}
+
+test map-1 {RF anchors equal to the DC gains leave the table as it is} -body {
+    set trim [model::trim_table [trim_currents] {4e-4 5e-4}]
+    set gains [dict get $trim gains]
+    set mapped [model::map_trim $trim [lindex $gains 0] [lindex $gains 31]]
+    list [lindex [dict get $mapped gains] 5] [dict get $mapped half] [dict get $mapped bend]
+} -match close -result [list [list [expr {75.0 / 86.0}] 1e-9] [list [expr {0.5 / 86.0}] 1e-9] {0 1e-9}]
+
+test map-2 {RF gains that go as the DC gains to the power 1.25 are recovered at every code} -body {
+    set trim [model::trim_table [trim_currents] {4e-4 5e-4}]
+    set gains [dict get $trim gains]
+    set mapped [model::map_trim $trim [expr {[lindex $gains 0] ** 1.25}] [expr {[lindex $gains 31] ** 1.25}]]
+    list [lindex [dict get $mapped gains] 9] [dict get $mapped scale]
+} -match close -result [list [list [expr {(79.0 / 86.0) ** 1.25}] 1e-9] {1.25 1e-9}]
+
+test map-3 {anchors on the wrong side of trim 16 fail} -body {
+    set trim [model::trim_table [trim_currents] {4e-4 5e-4}]
+    model::map_trim $trim 1.1 0.9
+} -returnCodes error -match glob -result {*below and above trim 16*}
+
+# COMPRESSION
+
+test compress-1 {linear well below the knee, 3 dB down at it for p = 1} -body {
+    list [model::compress 100.0 1.0 1.0 1e-5] [model::compress 100.0 1.0 1.0 1e-2]
+} -match close -result [list {1e-3 1e-9} [list [expr {1.0 / sqrt(2.0)}] 1e-12]]
+
+test fit-1 {a known curve is found again, and its full-code point follows} -body {
+    set points {}
+    foreach r {2e-3 4e-3 6e-3 8e-3} {
+        lappend points [list $r [model::compress 80.0 1.2 1.5 $r]]
+    }
+    set fit [model::fit_compression $points]
+    dict with fit {}
+    list $gain $asat $p [model::compress $gain $asat $p 1.1e-2]
+} -match close -result [list {80.0 0.05} {1.2 0.002} {1.5 0.01} [list [model::compress 80.0 1.2 1.5 1.1e-2] 1e-5]]
+
+test fit-2 {two points are too few} -body {
+    model::fit_compression {{1e-3 0.1} {2e-3 0.2}}
+} -returnCodes error -match glob -result {*at least three points*}
+
+test fit-3 {a negative output fails} -body {
+    model::fit_compression {{1e-3 0.1} {2e-3 -0.2} {3e-3 0.3}}
+} -returnCodes error -match glob -result {*positive drive and output*}
+
+# MODEL CARD
+
+test card-1 {every table entry, trim gain and figure is named} -body {
+    set tables {}
+    foreach dac {ip im qp qm} {
+        dict set tables $dac [lrepeat 16 1e-3]
+    }
+    set trim [dict create gains [lrepeat 32 1.0] half 0.006]
+    set card [model::model_card lah_env_fit $tables $trim 90.0 1.5 2.0 0.012]
+    list [regexp -all {\maqm15=1\.000000e-03} $card] [regexp -all {\mgt31=1\.0000000} $card] \
+        [regexp -all {\mband=0\.012\M} $card] [string match ".model lah_env_fit lah_env *" $card]
+} -result {1 1 1 1}
+
+test card-2 {a short table fails} -body {
+    set tables {}
+    foreach dac {ip im qp qm} {
+        dict set tables $dac [lrepeat 16 1e-3]
+    }
+    dict set tables im [lrepeat 12 1e-3]
+    model::model_card lah_env_fit $tables [dict create gains [lrepeat 32 1.0] half 0.006] 90.0 1.5 2.0 0.0
+} -returnCodes error -match glob -result {*im code table*}
+
+test dbm-1 {1 V across 50 ohm is 10 dBm} -body {
+    model::dbm 1.0
+} -match close -result {{10.0 1e-12}}
+
+test dbm-2 {no amplitude fails} -body {
+    model::dbm 0.0
+} -returnCodes error -match glob -result {*not positive}
+
+# STIMULUS
+
+test stimulus-1 {signed magnitudes become sign and magnitude bits} -body {
+    set lines [split [string trim [model::stimulus {{0 0 0 0 0} {1.5e-8 1 0 -12 5}}]] \n]
+    regsub -all { +} [lindex $lines 2] " "
+} -result {1.5e-8 1s 0s 1s 1s 1s 0s 0s 0s 0s 1s 0s 1s}
+
+test stimulus-2 {times that do not rise fail} -body {
+    model::stimulus {{2e-8 1 0 0 0} {1e-8 1 0 0 0}}
+} -returnCodes error -match glob -result {*must rise*}
+
+test stimulus-3 {a magnitude of 16 fails} -body {
+    model::stimulus {{0 1 0 16 0}}
+} -returnCodes error -match glob -result {*at most 15*}
+
+# SAMPLES
+
+test sample-1 {linear between samples, trim bits read at a threshold} -body {
+    set data [dict create time {0 1e-9 2e-9} v(env) {0.0 1.0 3.0} \
+        v(t4) {0 0 1.8} v(t3) {0 0 0} v(t2) {0 0 1.8} v(t1) {0 0 0} v(t0) {0 0 1.8} v(half) {0 0 1.8}]
+    list [expr {abs([model::sample $data v(env) 1.5e-9] - 2.0) < 1e-12}] [model::trim_state $data 2e-9 0.9]
+} -result {1 {code 21 half 1}}
+
+test sample-2 {a time outside the run fails} -body {
+    model::sample [dict create time {0 1e-9} v(env) {0 1}] v(env) 2e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
+# CAL RECORDS
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test cal-1 {the figures of one sample} -body {
+    set figures [model::cal_figures [read_case model_cal_good.log]]
+    list [dict get $figures mismatch_before_db] [dict get $figures mismatch_after_db] \
+        [dict get $figures trim_code] [dict get $figures band_db]
+} -result {0.2991 0.0740 12 -0.01050}
+
+test cal-2 {a sample without its figure after the calibration fails} -body {
+    model::cal_figures [read_case model_cal_missing.log]
+} -returnCodes error -match glob -result {*mismatch_after_db*found 0}
+
+test cal-3 {a nan figure fails} -body {
+    model::cal_figures [read_case model_cal_nan.log]
+} -returnCodes error -match glob -result {*nan*}
+
+cleanupTests
