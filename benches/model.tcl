@@ -296,3 +296,4 @@ switch $mode {
     }
 }
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+puts [format "cpu_s = %.1f" [spicerun::child_cpu_seconds]]

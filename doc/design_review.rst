@@ -36,13 +36,16 @@ First review
      - Only I+ against Q+ was searched, and short DAC units left the sign pairs 0.19 dB apart.
      - Units of 45 um2 of gate as separate instances, a code table for each DAC in the model, the
        worst of four sign pairs as the figure.
-     - txrun prints the worst sign pair (row tx_balance_typ at tt). mc and the cal row are pending
-       with the model.
+     - txrun prints the worst sign pair (row tx_balance_typ at tt). make mc prints every sign
+       pair of 30 samples. The cal row (iq_after_cal) runs the model with a table for each DAC
+       from each sample's transistors: 0.075 dB after the calibration in the worst of 30 samples
+       (Calibration over mismatch).
    * - R4
      - serious
      - Truncating search plus noise left 0.006 dB of margin.
      - A half-unit trim cell switched on at done, so the result rounds.
-     - trim_step on the model and the cal row, both pending with the model.
+     - trim_step on the model at ss_cold (row trim_step_residual): worst residual 0.060 dB, 0.97
+       of half the local step plus the band. The cal row (iq_after_cal).
    * - R5
      - serious
      - The 400 ohm load ignored 0.5 pF a side at the drains.
@@ -58,7 +61,8 @@ First review
      - moderate
      - A synchronous reset left the outputs unknown until the first clock edge.
      - Reset asserted asynchronously and released on clk through two flops.
-     - The logic's reset test (row logic_reset), pending with the logic bench.
+     - The logic's reset test in Icarus (row logic_reset), with the clock stopped and with a
+       reset in mid-calibration followed by a new wake: no unknown output bit (Logic).
    * - R8
      - moderate
      - 0.25 mA keep-alives left 45 mV of knee margin.
@@ -156,7 +160,8 @@ column are those of the clean-clone signoff run.
      - make mc SEEDS=30 with lah_core extracted: worst untrimmed sign pair 0.035 dB, 0.046 dB
        with a perfect trim (Mismatch at the slow, cold corner); budget 0.195 dB worst case with
        every term simulated (Calibration budget). Row dac_sign_pair with 10 samples at
-       ss_cold in CI. The cal row is pending with the model.
+       ss_cold in CI. The cal row (iq_after_cal), 30 samples at ss_cold in CI: at most 0.075 dB
+       after the calibration (Calibration over mismatch).
    * - F3
      - moderate
      - The dac windows started 4.4 ns after each code change, so 0.07 LSB of the DNL figure was
@@ -180,4 +185,5 @@ column are those of the clean-clone signoff run.
      - Row decide_wrong_mismatch, 10 samples at ss_cold. At the slow, hot crossing the first
        comparator decided 3 samples of 10 wrong; with its input pair at 8 x 1 um and its latch
        pair at 4 x 0.6 um the same 10 samples decide right there, worst 304 uV (Comparator
-       offset at the slow, hot crossing).
+       offset at the slow, hot crossing). The cal row takes each sample's band from the same
+       bisection, four halvings at 20 ps, and its model decides with it.

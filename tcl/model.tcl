@@ -342,7 +342,7 @@ proc model::map_trim {trim rf_low rf_high} {
 # The figures that the cal bench prints for one sample, from its command log.
 proc model::cal_figures {text} {
     set figures [dict create]
-    foreach name {mismatch_before_db mismatch_after_db trim_code band_db run_s} {
+    foreach name {mismatch_before_db mismatch_after_db trim_code band_db cpu_s} {
         dict set figures $name [mc::read_echo $text $name]
     }
     return $figures

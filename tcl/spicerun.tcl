@@ -55,3 +55,23 @@ proc spicerun::run {folder name text} {
     }
     return $log
 }
+
+# CPU seconds of the finished child processes (ngspice runs) of this process, from Linux's
+# /proc, because a wall clock counts the other runs that share the cores.
+proc spicerun::child_cpu_seconds {{path ""}} {
+    if {$path eq ""} {
+        set path /proc/[pid]/stat
+    }
+    set text [read_file $path]
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "$path is not a process status line"
+    }
+    set fields [split [string trim [string range $text $close+1 end]]]
+    set child_user [lindex $fields 13]
+    set child_system [lindex $fields 14]
+    if {![string is integer -strict $child_user] || ![string is integer -strict $child_system]} {
+        error "$path has no child CPU times"
+    }
+    return [expr {($child_user + $child_system) / 100.0}]
+}

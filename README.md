@@ -56,6 +56,16 @@ that printed it is named in the first column.
 | Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 28.2 | 35.4 | 43.0 |
 | Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.044 | | |
 | Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
+| Model full-code power against transistors at 2.4 V, dB (model_agree, model) | at most 0.5 | 0.043 | 0.066 | 0.059 |
+| I/Q mismatch after calibration, worst of 30 samples, dB (cal, model) | at most 0.2 | 0.075 | | |
+| I/Q mismatch before calibration, worst of 30 samples, dB (cal, model) | | 0.356 | | |
+| Residual over one trim step, of half the step plus the band (trim_step, model) | at most 1 | 0.97 | | |
+| 16-QAM EVM after calibration, % (qam, model) | stretch, at most 8 | | 4.3 | |
+| Failed checks of the logic bench, of 2,251 (logic, Icarus) | 0 | | 0 | |
+| Unknown outputs in the reset test (logic, Icarus) | 0 | | 0 | |
+| Routing violations of lah_ctrl (flow, OpenROAD) | 0 | | 0 | |
+| Worst setup and hold slack of lah_ctrl at the slow library, ns (flow) | at least 0 | | 1.871, 0.204 | |
+| Worst setup and hold slack of lah_ctrl at the fast library, ns (flow) | at least 0 | | 3.261, 0.116 | |
 
 The clean-clone `.ci/run` took 22 minutes on 8 cores (1,326 s, of which 977 s for the rows
 of `signoff/lahstack.toml`) and ended in SIGNOFF PASS for `signoff/lah_core.toml` and SIGNOFF
@@ -68,6 +78,11 @@ of pa with resistance did not finish in 30 minutes. Output power and efficiency 
 higher extracted than on the schematic (10.23 against 10.14 dBm at tt), which has not been
 traced (Drawn core).
 
+Figures marked model come from the Verilog-A envelope model, fitted in the same run at the
+same corner and sample to transistor runs of the extracted core and the schematic blocks
+(Envelope model). The logic and flow rows sit at one corner, because no transistor corner
+bears on them (Logic).
+
 txrun runs the whole transmitter for 1.5 us with lah_ctrl in d_cosim: reset, wake, the trim
 search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK symbols of 40 ns.
 The detector benches first run the transmitter at I+ code 12 and drive the drains with the
@@ -76,7 +91,10 @@ amplitude that gives (0.80, 0.90 and 0.95 V a side at ss_cold, tt and ff_hot).
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast
 transistors with high resistors and capacitors at low supply) are in `doc/corners.md`, the
-mismatch samples in `doc/mc.md` and the calibration budget in `doc/calibration.md`.
+mismatch samples in `doc/mc.md`, the calibration over 30 samples in `doc/cal.md`, the
+calibration budget in `doc/calibration.md`, the envelope model in `doc/model.md`, the logic
+and its flow in `doc/logic.md`, and the datasheet, generated from the sign-off run, in
+`doc/datasheet.md`.
 
 ## Use
 
@@ -90,16 +108,20 @@ mismatch samples in `doc/mc.md` and the calibration budget in `doc/calibration.m
 | `make mc SEEDS=30` | fixed-seed mismatch at ss_cold and 2.4 V, seeds 1 to 30: code-12 amplitudes of the four DACs through the transmitter, sign pairs, I/Q ratio and the detector offset, written to `doc/mc.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, written to `doc/corners.md` |
 | `make accuracy` | pa, dac and txrun at tt with trtol 7 and a 10 ps step beside the CI settings, logs in `build/accuracy/` |
-| `make test` | builds the logic for d_cosim, runs the tcltest cases of the measurement code, draws and extracts the core, then `signoff run` on every configuration in `signoff/` |
+| `make cal` | the cal bench over the 30 mismatch samples at ss_cold and 2.4 V, every sample's figures and failures written to `doc/cal.md` |
+| `make model` | compiles the envelope model `model/lah_env.va` with OpenVAF into `build/model/lah_env.osdi` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots `doc/datasheet_*.png` from the last sign-off run in `build/signoff/` (needs gnuplot) |
+| `make test` | builds the logic for d_cosim and the model, runs the tcltest cases of the measurement code, draws and extracts the core, then `signoff run` on every configuration in `signoff/` |
 
 Any bench runs alone with `signoff sim signoff/lahstack.toml BENCH --corner CORNER` once `make
 extract` has written the core's netlist (add `--schematic` to simulate the core's schematic). The block benches of the bias and LO blocks
-(trim, vb_step, lodrv, ladder) are in `benches/blocks.toml` and run the same way. `make cal`
-and `make datasheet` stop with a message until their parts exist.
+(trim, vb_step, lodrv, ladder) are in `benches/blocks.toml` and run the same way.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic 8.3, Netgen,
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog 13, Yosys with
+read_slang, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic 8.3, Netgen,
 KLayout, Tcl 8.6 with tcllib, GNU make and patch, the sky130A PDK under `PDK_ROOT`, and the
-sign-off command `signoff`. `.ci/run` installs the Debian packages among them.
+sign-off command `signoff`. `make datasheet` also needs gnuplot (Debian's gnuplot-nox).
+`.ci/run` installs the Debian packages among them.
 
 ## Sign-off
 
@@ -109,6 +131,23 @@ sign-off command `signoff`. `.ci/run` installs the Debian packages among them.
 LVS and extracted efficiency). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the pending list.
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and
+each must turn a passing row into a failing one.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `ladder_link.patch` | the ladder's link to the upper stack gates taken from vg1 | vds_full_3v0 |
+| `trim_half_length.patch` | the trim's half cell 1.6 um long for 16 um, so it adds nearly six units after done, a figure of the model (gth) | trim_step_residual (9.8 of the allowance), and iq_after_cal at a release |
+| `core_lower_mim.patch` | the stack's lower gate MIMs drawn with the upper gates' 7 um cell | LVS of lah_core |
+| `logic_keeps_disagreement.patch` | a bit kept when the two decisions disagree | logic_bench |
+
+Every fault run gets an equal share of the cores, two of eight here. Aimed at the cal row, the
+half-cell slip failed all 30 samples (0.459 to 0.565 dB after the calibration), but its fault
+run took 1,484 s and the clean-clone run 52 minutes. It is therefore aimed at trim_step in
+every run, and at the cal row as well only with `signoff run --release`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -116,8 +155,10 @@ off. SIGNOFF OPEN means that every failure is on the pending list.
 | `spice/` | one subcircuit a block (`lah_core.spice` holds the drawn core with its DACs, mixer and stack), and `lah_tx.spice` as the analog top |
 | `layout/` | the Magic script that draws lah_core, the script that plots it, and the one that merges the fingers of its extracted netlist |
 | `rtl/` | `lah_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the bench-side board, LO and reference sources, and their Tcl post scripts |
-| `tcl/` | the measurement library used by the post scripts, and the finger merge |
+| `model/` | the Verilog-A envelope model `lah_env.va` |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and script for lah_ctrl |
+| `benches/` | ngspice decks, the bench-side board, LO and reference sources, their Tcl post scripts, the model's command bench and the logic's Icarus benches (`logic/`) |
+| `tcl/` | the measurement library used by the post scripts, the model fit, the finger merge, the flow's and the logic bench's report readers, and the report and datasheet generators |
 | `tests/` | tcltest cases, their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the detector and calibration notes, the crossed corners, the mismatch samples, the layout plot, and one note a design failure in `notes/` |
+| `doc/` | the datasheet, the design review table, the envelope model, the logic and its flow, the detector and calibration notes, the crossed corners, the mismatch and calibration samples, the layout plot, and one note a design failure in `notes/` |

@@ -84,6 +84,17 @@ built. The sink reference of lah_envdet now reaches the pair sinks through a pol
 max detector passes as common mode, then the reference diode through the envelope sink
 (51 uV) and the tap resistor of hold A (45 uV).
 
+## The calibration on the model
+
+The cal row runs the wake calibration itself on the envelope model, with lah_ctrl in d_cosim,
+for each of the 30 samples at ss_cold and 2.4 V. The model takes its DAC currents at code 12,
+its trim table and its detector band from that sample's transistors (Envelope model). In the
+clean-clone sign-off run the worst of the four sign pairs read at most 0.075 dB after the
+calibration (mean 0.040 dB), against at most 0.36 dB before it, and every trim found lay
+between 12 and 17 (Calibration over mismatch). That is well inside both the budget's 0.195 dB
+and the specification's 0.2 dB. The budget adds its terms at their worst, and no sample had
+all of them at once. The model leaves out the noise, which the budget holds at 0.02 dB.
+
 ## Runs
 
 | Run | Command | Corner |
@@ -91,6 +102,7 @@ max detector passes as common mode, then the reference diode through the envelop
 | mc_dac, mc_detector | `make mc SEEDS=30`, whose tables are in Mismatch at the slow, cold corner | ss_cold, seeds 1 to 30 |
 | noise_detector, noise_comparator | `signoff sim benches/mc.toml noise_detector noise_comparator --corner ss_cold --samples 0 --out build/noise/after_comparator_ss_cold` | ss_cold |
 | trim | `signoff sim benches/blocks.toml trim --corner ss_cold`, and with `--samples 10` | ss_cold |
+| cal | the sign-off run of `make test`, tabulated in Calibration over mismatch | ss_cold, samples 1 to 30 |
 | copy of trim | the trim deck with its unit loads at 135 x 0.75 um, 10 samples | ss_cold |
 
 ## Limits of these results

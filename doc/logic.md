@@ -1,0 +1,78 @@
+# Logic
+
+`rtl/lah_ctrl.sv` runs the wake calibration and maps the symbols. It has one clock (clk, 50 MHz),
+and rst_n is asserted asynchronously and released on clk through two flops. While rst_n is low
+every output is forced to a known level and every DAC code to 0.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n, wake | input | clock, reset, and the start of a calibration on its rising edge |
+| tx_i[4:0], tx_q[4:0] | input | symbol as sign (bit 4 set for negative) and magnitude |
+| cmp | input | comparator decision, high for hold A above hold B |
+| dip, dim, dqp, dqm [3:0] | output | DAC codes |
+| trim[4:0], half | output | Q trim and the half cell, high after done |
+| sa, sb, az, pin, cclk | output | hold tracking, auto-zero, preamp input switches and comparator clock |
+| done | output | calibration finished |
+
+## Testbench
+
+`benches/logic.tcl` compiles and runs two Icarus benches from `benches/logic/` and prints
+`failures` and `reset_unknown` (the logic bench of `signoff/lahstack.toml`, rows logic_bench and
+logic_reset). Both decide as the envelope model does: hold A and hold B take the level of the
+DAC state when sa or sb falls, the Q level is scaled by the trim gain (70 + trim + half/2)/84.1,
+and the comparator gives A - B + offset > 0 on the rising edge of cclk and holds it.
+
+lah_ctrl_tb checks:
+
+- the search against a reference search written from the rule, for 96 true I/Q ratios from
+  -2.4 to +2.4 dB, each with the offset at 0 and at plus and minus 0.003, with done after
+  exactly 46 clock edges and within 1000 ns;
+- the disagreement rule at every bit in both orders, with an offset that makes both
+  decisions favour A or both favour B, where the bit must clear;
+- half low until done and high after, and no change of trim, half or done for four cycles;
+- a second wake after 2, 5, 13, 30 and 45 edges, which must end on the undisturbed trim;
+- the detector protocol (only I-only or Q-only codes while a hold tracks, never az and pin
+  together, cclk only with pin);
+- the class-B mapper for all 1,024 (tx_i, tx_q) pairs after done.
+
+lah_ctrl_reset_tb holds rst_n low from time zero with the clock stopped and the inputs
+unknown, and counts every unknown output bit every nanosecond for 400 ns. It then resets a
+running calibration after 3, 17, 30 and 45 edges, for 50 ns and for 4 ns, and checks that the
+logic stays idle until a new wake and that the new wake ends on the undisturbed trim.
+
+## Flow
+
+`flow/flow.tcl` takes lah_ctrl through the stock OpenROAD flow on sky130hd (`flow/config.mk`)
+at a 20 ns clock and prints the routing violations and the worst setup and hold slacks at the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, each loaded alone with the
+flow's SPEF and a 5 % derate on every cell and net delay (`flow/lah_ctrl.sdc`). The flow
+repairs both corners. Its own `make lvs` fails as installed on sky130hd and is not run.
+
+| Input or output | Constraint |
+|---|---|
+| wake, tx_i, tx_q | 6.0 ns after the rising edge at most, held 1.0 ns |
+| cmp | 2.0 ns after the falling edge at most, held to the falling edge |
+| rst_n | false path, the synchronizer's own paths and the recovery checks are timed |
+| outputs | 6.0 ns before the next rising edge, 10 fF |
+
+## Results
+
+From the clean-clone sign-off run of `make test` (bench logic, bench flow):
+
+| Figure | Result | Row and limit |
+|---|---|---|
+| Failed checks of lah_ctrl_tb | 0 of 2,251 | logic_bench, 0 |
+| Unknown output bits and failed checks of lah_ctrl_reset_tb | 0 (679 checks) | logic_reset, 0 |
+| Routing violations | 0 | flow_route, 0 |
+| Worst setup slack at the slow library, ns | 1.871 | flow_setup_slow, at least 0 |
+| Worst hold slack at the slow library, ns | 0.204 | flow_hold_slow, at least 0 |
+| Worst setup slack at the fast library, ns | 3.261 | flow_setup_fast, at least 0 |
+| Worst hold slack at the fast library, ns | 0.116 | flow_hold_fast, at least 0 |
+
+The worst setup path at both libraries ends on cclk, which is launched on the falling edge
+and leaves 4 ns to its output delay. The worst hold path at the fast library is the removal
+check of the reset synchronizer's output at its flops. The flow took 217 s.
+
+The planted fault `tests/faults/logic_keeps_disagreement.patch` makes a disagreement keep the
+bit. lah_ctrl_tb then fails 80 checks (every disagreement check and 70 searches with an
+offset).
