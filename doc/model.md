@@ -34,8 +34,8 @@ blocks as schematics). It runs these decks:
   sources, so the stack works into no swing and the differential drain current is the DAC
   current through the mixer. Each code starts from its own operating point and runs 16 ns,
   and the fundamental is taken over the last 8 LO cycles. The LO coupling settles the current
-  alike at every code, so ratios of codes hold to 0.3 % at 16 ns (checked against 24 ns runs
-  at ss_cold). Code 0 is 0, because the keep-alive currents of a sign pair cancel in the mixer.
+  alike at every code, so ratios of codes hold to 0.3 % at 16 ns (a copy of model_rf run to
+  24 ns at codes 4, 8, 12 and 15 of I+, once at ss_cold). Code 0 is 0, because the keep-alive currents of a sign pair cancel in the mixer.
 - model_trim sweeps the trim at DC with Q+ at code 12, then the half cell at trim 16, then all
   DACs at code 0 at trims 0 and 31 for the idle current.
 - model_load steps I+ = Q+ through codes 4, 8, 11, 13 and 15 into the bench board, 35 ns a
@@ -46,10 +46,11 @@ point (I+ = Q+ = 15) is then predicted by the model in `benches/model_full.sp` a
 with the fifth step of model_load, which is never fitted.
 
 The stack current at DC, with the LO at rest, follows the trim less than the RF current does,
-because the DAC drains then sit lower. At tt the DC span of the trim was 2.26 dB against
-2.82 dB at RF. The DC sweep keeps the trim's steps and unit mismatch, and two RF points at
-trims 0 and 31 bend it onto the RF current (ln g_rf = a ln g_dc + b (ln g_dc)^2). Against an
-RF staircase through all 32 trim codes at tt, the bent table was within 0.013 dB at every code.
+because the DAC drains then sit lower. At tt and 2.4 V the DC span of the trim was 2.26 dB
+against 2.82 dB at RF. The DC sweep keeps the trim's steps and unit mismatch, and two RF points
+at trims 0 and 31 bend it onto the RF current (ln g_rf = a ln g_dc + b (ln g_dc)^2). A copy of
+model_rf that stepped the trim through all 32 codes at RF, 10 ns a code, was run once at tt and
+2.4 V, and the bent table lay within 0.013 dB of it at every code.
 
 ## Calibration on the model
 
