@@ -80,7 +80,13 @@ First review
      - Faults aimed at short benches, the longest rows first.
      - The signoff wall time in the CI log. Finger by finger, the extracted core took txrun to 33
        minutes a corner and the clean-clone run to 58 minutes; with its parallel fingers merged
-       the clean-clone run took 22 minutes on 8 cores (Run time of the extracted core).
+       the clean-clone run took 22 minutes on 8 cores (Run time of the extracted core). With the
+       model's benches, the cal row's 30 samples, the logic and its flow it took 33 minutes. A
+       fault run gets two of the eight cores, and the half-cell fault aimed at the cal row took
+       1,484 s of a 52-minute run, so every run aims it at trim_step (95 s for all three faults)
+       and a release at the cal row as well. A cal sample took 58 to 60 CPU seconds alone
+       (samples 1 and 2 with ``signoff sim ... -j 1``) and 81 to 133 in CI, where eight runs
+       share the machine (Calibration over mismatch).
 
 Second review
 -------------

@@ -46,7 +46,9 @@ and 2.4 V with the kit's mismatch models, samples 1 to $samples, each with its n
 ngspice's seed. The four DACs at code 12, the trim and the detector band are
 simulated on transistors, the RF core from its extracted layout. The envelope model then runs
 the wake calibration with lah_ctrl in d_cosim. Mismatch is the worst of the four sign pairs
-of the model's output at code 12, before the wake (trim 10000, half low) and after done.
+of the model's output at code 12, before the wake (trim 10000, half low) and after done. The
+CPU column is the time of the sample's ngspice runs, which grows when other runs share the
+machine.
 
 | Sample | Before (dB) | After (dB) | Trim | Band (dB) | CPU (s) |
 |---|---|---|---|---|---|

@@ -790,7 +790,7 @@ proc datasheet::markdown {run plots} {
         corner with several runs shows their range. A stretch row gates nothing."
     lappend lines [Wrap $text] ""
     lappend lines "### Rows of the specification" "" {*}[ResultTable $run specification] ""
-    lappend lines "### Rows of the design review" "" {*}[ResultTable $run project] ""
+    lappend lines "### Rows of the project and its design review" "" {*}[ResultTable $run project] ""
     set open {}
     foreach row [dict get $run rows] {
         if {[dict get $row state] in {met measured}} {

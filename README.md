@@ -26,9 +26,10 @@ The RF core (lah_core: the four DACs, the mixer octet and the stacked pair) is d
 with the parallel fingers of each device merged into one (`make extract`, Run time of the
 extracted core); `signoff/lah_core.toml` signs the core off on Magic's netlist finger by finger.
 The other blocks are hand-written SPICE schematics with junction areas and the wire-load
-estimates of `spice/lah_tx.spice`. Every figure comes from ngspice 45 in the clean-clone run of
-`make test` (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`), and the bench
-that printed it is named in the first column.
+estimates of `spice/lah_tx.spice`. Every figure comes from the clean-clone run of `make test`
+on commit 3304b28 (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`, ngspice
+45, Icarus and OpenROAD), and the bench that printed it is named in the first column. The same
+run made `doc/datasheet.md` and `doc/cal.md`.
 
 | Figure (bench) | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -41,6 +42,9 @@ that printed it is named in the first column.
 | Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 25.1 | 25.4 | 23.1 |
 | Stack supply power at full code and 2.4 V, mW (pa) | | 37.2 | 41.5 | 44.2 |
 | Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.8 | |
+| Output power at full code and 2.7 V, dBm (pa) | at least 8 | 9.94 | 10.60 | 10.59 |
+| Output power at full code and 3.0 V, dBm (pa) | at least 8 | 10.08 | 10.81 | 10.88 |
+| Stack drain efficiency at full code and 3.0 V, % (pa) | | 21.1 | 22.2 | 21.0 |
 | Smallest code step of any DAC, LSB (dac) | at least 0 | 0.879 | 0.864 | 0.869 |
 | Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.137 | 0.149 | 0.163 |
 | Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.49 | 1.52 | 1.54 |
@@ -67,9 +71,10 @@ that printed it is named in the first column.
 | Worst setup and hold slack of lah_ctrl at the slow library, ns (flow) | at least 0 | | 1.871, 0.204 | |
 | Worst setup and hold slack of lah_ctrl at the fast library, ns (flow) | at least 0 | | 3.261, 0.116 | |
 
-The clean-clone `.ci/run` took 22 minutes on 8 cores (1,326 s, of which 977 s for the rows
-of `signoff/lahstack.toml`) and ended in SIGNOFF PASS for `signoff/lah_core.toml` and SIGNOFF
-OPEN for `signoff/lahstack.toml`, every failure on the pending list.
+The clean-clone `.ci/run` took 33 minutes on 8 cores (1,957 s, of which 1,600 s for the rows
+of `signoff/lahstack.toml` and 95 s for its planted faults) and ended in SIGNOFF PASS for both
+`signoff/lah_core.toml` and `signoff/lahstack.toml`. The only row missed is the stretch row on
+output power at the worst corner, which gates nothing and stays on the pending list.
 
 lah_core measures 239.7 by 374.5 um. It passes DRC in the kit's KLayout deck and Magic's full
 rules and matches its schematic in LVS (`signoff run signoff/lah_core.toml`, SIGNOFF PASS).

@@ -66,10 +66,11 @@ sample of a row, and a corner with several runs shows their range. A stretch row
 | 16-QAM EVM after calibration, on the model (`evm_16qam`) | qam, model | at most 8 | % | 4.308 | 4.308 |  | 4.308 |  | met (stretch) |
 | Saturated output power at 2.4 V at the worst corner (`psat_2v4_stretch`) | pa, extracted core | at least 10 | dBm | 9.703 | 10.23 | 9.703 | 10.23 | 10.1 | **missed** (stretch) |
 
-### Rows of the design review
+### Rows of the project and its design review
 
 | Figure (row) | Bench, source | Limit | Unit | Min | Max | ss_cold | tt | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
+| Full-code saturated output power into 50 ohm across the battery range, with the stack drain efficiency printed beside it (`psat_supply`) | pa, extracted core | at least 8 | dBm | 9.703 | 10.88 | 9.703 to 10.08 (3 runs) | 10.23 to 10.81 (3 runs) | 10.1 to 10.88 (3 runs) | met |
 | Trim code found by the wake calibration of the whole transmitter, inside its range and off both ends (`cal_trim_found`) | txrun, extracted core | at least 1, at most 30 | code | 14 | 14 | 14 | 14 | 14 | met |
 | Wrong decisions of detector, preamp and comparator with the holds preset at +-0.5 mV and +-1 mV in both orders, the drains at the corner's own code-12 amplitude (`decide_wrong`) | decide, extracted core | at most 0 | decisions | 0 | 0 | 0 | 0 | 0 | met |
 | Wrong decisions of detector, preamp and comparator over mismatch samples, holds preset at +-0.5 mV and +-1 mV in both orders, the drains at each sample's own code-12 amplitude; each sample prints its comparator offset over the preamp gain (comparator_uv) (`decide_wrong_mismatch`) | decide, extracted core | at most 0 | decisions | 0 | 0 | 0 (10 samples) |  |  | met |

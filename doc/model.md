@@ -66,6 +66,14 @@ codes 0 and 12 only, which is all that the calibration drives. At ss_cold the fi
 local slope d ln G / d ln r of 0.94 at code 12 alone, so the linear model reads the mismatch
 in dB about 6 % larger than the corner's compression would. The row errs on the safe side.
 
+## Run time
+
+In the clean-clone run, model_agree took 374 to 432 CPU seconds a corner, most of it in the
+60 code runs of model_rf, and qam 454 s. A cal sample took 58 to 60 CPU seconds when run alone
+(samples 1 and 2, `signoff sim signoff/lahstack.toml cal --corner ss_cold --samples 2 -j 1`),
+of which the band's six bisection steps take about 33 s, and 81 to 133 s in CI, where
+eight runs share the machine. trim_step took 78 s.
+
 ## Results
 
 All figures below come from the clean-clone sign-off run of `make test`, with lah_core from its
