@@ -132,6 +132,20 @@ proc drive {tables ip qp} {
     return [expr {hypot([lindex [dict get $tables ip] $ip], [lindex [dict get $tables qp] $qp])}]
 }
 
+# g, Asat and p from the four reduced codes of model_load
+proc compression_fit {tables measured} {
+    set points {}
+    foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
+        lappend points [list [drive $tables $code $code] $amplitude]
+    }
+    set fit [model::fit_compression $points]
+    puts [format "gain_ohm = %.3f" [dict get $fit gain]]
+    puts [format "asat_v = %.4g" [dict get $fit asat]]
+    puts [format "sharpness = %.4f" [dict get $fit p]]
+    puts [format "fit_rms_db = %.4f" [dict get $fit rms_db]]
+    return $fit
+}
+
 # CALIBRATION ON THE MODEL
 # Reset, released through the two synchronizer flops by 45 ns, the four single-axis
 # symbols at code 12 before the wake, the wake, the same four
@@ -200,16 +214,8 @@ switch $mode {
         set tables [rf_tables all]
         set trim [trim_table $tables]
         set measured [loaded_points]
-        set points {}
-        foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
-            lappend points [list [drive $tables $code $code] $amplitude]
-        }
-        set fit [model::fit_compression $points]
+        set fit [compression_fit $tables $measured]
         dict with fit {}
-        puts [format "gain_ohm = %.3f" $gain]
-        puts [format "asat_v = %.4g" $asat]
-        puts [format "sharpness = %.4f" $p]
-        puts [format "fit_rms_db = %.4f" $rms_db]
         write_card $tables $trim $gain $asat $p 0.0
         set log [model_deck model_full]
         set pout_model [mc::read_echo $log pout_model_dbm]
@@ -271,12 +277,7 @@ switch $mode {
         set tables [rf_tables all]
         set trim [trim_table $tables]
         set band [detector_band]
-        set measured [loaded_points]
-        set points {}
-        foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
-            lappend points [list [drive $tables $code $code] $amplitude]
-        }
-        set fit [model::fit_compression $points]
+        set fit [compression_fit $tables [loaded_points]]
         dict with fit {}
         write_card $tables $trim $gain $asat $p $band
 

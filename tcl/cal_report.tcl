@@ -1,15 +1,7 @@
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] spicerun.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tcl/cal_report.tcl RUN_FOLDER SAMPLES OUTPUT"
-    exit 2
-}
-lassign $argv folder samples output
-if {![string is integer -strict $samples] || $samples < 2} {
-    puts stderr "SAMPLES must be a whole number of at least 2, got $samples"
-    exit 2
-}
+lassign [mc::report_arguments $argv tcl/cal_report.tcl SAMPLES] folder samples output
 
 # SAMPLES
 set rows {}

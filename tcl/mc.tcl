@@ -367,4 +367,20 @@ proc mc::netlist_kinds {folder} {
     return [dict create schematic $schematic extracted $extracted]
 }
 
+# REPORT ARGUMENTS
+
+# RUN_FOLDER COUNT OUTPUT of a report script, or a usage message and exit 2.
+proc mc::report_arguments {arguments script count_name} {
+    if {[llength $arguments] != 3} {
+        puts stderr "usage: tclsh $script RUN_FOLDER $count_name OUTPUT"
+        exit 2
+    }
+    set count [lindex $arguments 1]
+    if {![string is integer -strict $count] || $count < 2} {
+        puts stderr "$count_name must be a whole number of at least 2, got $count"
+        exit 2
+    }
+    return $arguments
+}
+
 package provide mc 1.0

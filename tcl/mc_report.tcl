@@ -1,14 +1,6 @@
 source [file join [file dirname [info script]] mc.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tcl/mc_report.tcl RUN_FOLDER SEEDS OUTPUT"
-    exit 2
-}
-lassign $argv folder seeds output
-if {![string is integer -strict $seeds] || $seeds < 2} {
-    puts stderr "SEEDS must be a whole number of at least 2, got $seeds"
-    exit 2
-}
+lassign [mc::report_arguments $argv tcl/mc_report.tcl SEEDS] folder seeds output
 
 set dac_names {amp_ip_v amp_im_v amp_qp_v amp_qm_v im_db qm_db iq_db worst_db trimmed_db}
 set detector_names {offset_uv envdet_uv preamp_uv sacmp_uv gain_mv_per_db preamp_gain band_db resolution_db}

@@ -150,7 +150,8 @@ each must turn a passing row into a failing one.
 
 Every fault run gets an equal share of the cores, two of eight here. Aimed at the cal row, the
 half-cell slip failed all 30 samples (0.459 to 0.565 dB after the calibration), but its fault
-run took 1,484 s and the clean-clone run 52 minutes. It is therefore aimed at trim_step in
+run took 1,484 s and the clean-clone run of commit f1a9558 52 minutes (Model fault aimed at the
+cal row). It is therefore aimed at trim_step in
 every run, and at the cal row as well only with `signoff run --release`.
 
 ## Layout of the repository

@@ -89,7 +89,7 @@ max detector passes as common mode, then the reference diode through the envelop
 The cal row runs the wake calibration itself on the envelope model, with lah_ctrl in d_cosim,
 for each of the 30 samples at ss_cold and 2.4 V. The model takes its DAC currents at code 12,
 its trim table and its detector band from that sample's transistors (Envelope model). In the
-clean-clone sign-off run the worst of the four sign pairs read at most 0.075 dB after the
+clean-clone sign-off run of commit 3304b28 the worst of the four sign pairs read at most 0.075 dB after the
 calibration (mean 0.040 dB), against at most 0.36 dB before it, and every trim found lay
 between 12 and 17 (Calibration over mismatch). That is well inside both the budget's 0.195 dB
 and the specification's 0.2 dB. The budget adds its terms at their worst, and no sample had

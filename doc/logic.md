@@ -57,7 +57,7 @@ repairs both corners. Its own `make lvs` fails as installed on sky130hd and is n
 
 ## Results
 
-From the clean-clone sign-off run of `make test` (bench logic, bench flow):
+From the clean-clone sign-off run of `make test` on commit 3304b28 (bench logic, bench flow):
 
 | Figure | Result | Row and limit |
 |---|---|---|
@@ -71,7 +71,8 @@ From the clean-clone sign-off run of `make test` (bench logic, bench flow):
 
 The worst setup path at both libraries ends on cclk, which is launched on the falling edge
 and leaves 4 ns to its output delay. The worst hold path at the fast library is the removal
-check of the reset synchronizer's output at its flops. The flow took 217 s.
+check of the reset synchronizer's output at its flops. The flow took 217 s in the clean-clone
+run of commit f1a9558 and 246 s in that of 3304b28.
 
 The planted fault `tests/faults/logic_keeps_disagreement.patch` makes a disagreement keep the
 bit. lah_ctrl_tb then fails 80 checks (every disagreement check and 70 searches with an

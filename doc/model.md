@@ -66,9 +66,17 @@ codes 0 and 12 only, which is all that the calibration drives. At ss_cold the fi
 local slope d ln G / d ln r of 0.94 at code 12 alone, so the linear model reads the mismatch
 in dB about 6 % larger than the corner's compression would. The row errs on the safe side.
 
+## Band at 20 ps
+
+The cal bench runs the bisection of make mc with six steps at 20 ps in place of nine at 10 ps,
+to keep a sample near a CPU-minute. Copies of mc_detector run once at ss_cold on seed 1 read
+the flip at 0.0101 dB with nine steps at 20 ps and 0.0085 dB with six, against 0.0127 dB in
+make mc (nine at 10 ps). The coarser bisection moves the band by about 0.004 dB, against a
+row of 0.2 dB.
+
 ## Run time
 
-In the clean-clone run, model_agree took 374 to 432 CPU seconds a corner, most of it in the
+In the clean-clone run of commit 3304b28, model_agree took 374 to 432 CPU seconds a corner, most of it in the
 60 code runs of model_rf, and qam 454 s. A cal sample took 58 to 60 CPU seconds when run alone
 (samples 1 and 2, `signoff sim signoff/lahstack.toml cal --corner ss_cold --samples 2 -j 1`),
 of which the band's six bisection steps take about 33 s, and 81 to 133 s in CI, where
@@ -76,8 +84,8 @@ eight runs share the machine. trim_step took 78 s.
 
 ## Results
 
-All figures below come from the clean-clone sign-off run of `make test`, with lah_core from its
-extracted layout.
+All figures below come from the clean-clone sign-off run of `make test` on commit 3304b28, with
+lah_core from its extracted layout.
 
 | Figure (bench) | ss_cold | tt | ff_hot |
 |---|---|---|---|

@@ -4,7 +4,8 @@
 
 The trim mirror steps the Q reference from 70 to 101 units against 84.1 on the I side, which
 the plan puts at -1.6 to +1.6 dB. At the DAC output, with Q+ at code 12 and RF on the LO, the
-span is 2.82 dB at tt and 2.95 dB at ss_cold (model_agree at 2.4 V), about -1.4 to +1.4 dB,
+span is 2.82 dB at tt and 2.95 dB at ss_cold (model_agree at 2.4 V in the clean-clone run of
+commit 3304b28), about -1.4 to +1.4 dB,
 so the mean step is 0.09 dB and not 0.10 dB.
 
 ## Cause
