@@ -1,6 +1,6 @@
 CONFIG := signoff/lahstack.toml
 CORNERS := tt ss_cold ff_hot
-VVP := build/rtl/lah_ctrl_cosim.vvp
+VVP := build/rtl/lah_ctrl_cosim.vvp build/rtl/lah_ctrl_qam_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl model tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex pex-rc datasheet clean
@@ -10,9 +10,9 @@ all: rtl model
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
 
-$(VVP): rtl/lah_ctrl.sv rtl/lah_ctrl_cosim.sv
+build/rtl/%.vvp: rtl/%.sv rtl/lah_ctrl.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s lah_ctrl_cosim -o $@ rtl/lah_ctrl_cosim.sv rtl/lah_ctrl.sv
+	iverilog -g2012 -s $* -o $@ $< rtl/lah_ctrl.sv
 
 # ENVELOPE MODEL
 OSDI := build/model/lah_env.osdi

@@ -1,4 +1,4 @@
-// Wake calibration of the Q trim and class-B symbol mapping for the Lahstack transmitter.
+// Wake calibration of the Q trim, class-B symbol mapping and 16-QAM table of the Lahstack transmitter.
 `timescale 1ns / 1ps
 
 module lah_ctrl (
@@ -7,6 +7,10 @@ module lah_ctrl (
     input  logic       wake,
     input  logic [4:0] tx_i,
     input  logic [4:0] tx_q,
+    input  logic       qam,
+    input  logic       table_write,
+    input  logic [4:0] table_address,
+    input  logic [4:0] table_data,
     input  logic       cmp,
     output logic [3:0] dip,
     output logic [3:0] dim,
@@ -149,6 +153,34 @@ module lah_ctrl (
     if (!reset_n) cclk_q <= 1'b0;
     else          cclk_q <= pin_q;
 
+  // 16-QAM TABLE
+  // Entry {I sign, I level, Q sign, Q level} holds the two codes sent for that
+  // symbol, each as sign and magnitude. Reset loads levels 1 and 3 as codes 5
+  // and 15, the uncorrected constellation.
+
+  localparam logic [3:0] INNER_CODE = 4'd5;
+  localparam logic [3:0] OUTER_CODE = 4'd15;
+
+  logic [4:0] table_i [16];
+  logic [4:0] table_q [16];
+  logic [3:0] symbol;
+  logic [4:0] mapped_i, mapped_q;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      for (int entry = 0; entry < 16; entry++) begin
+        table_i[entry] <= {entry[3], entry[2] ? OUTER_CODE : INNER_CODE};
+        table_q[entry] <= {entry[1], entry[0] ? OUTER_CODE : INNER_CODE};
+      end
+    end else if (table_write) begin
+      if (table_address[0]) table_q[table_address[4:1]] <= table_data;
+      else                  table_i[table_address[4:1]] <= table_data;
+    end
+
+  assign symbol   = {tx_i[4], tx_i[3], tx_q[4], tx_q[3]};
+  assign mapped_i = qam ? table_i[symbol] : tx_i;
+  assign mapped_q = qam ? table_q[symbol] : tx_q;
+
   // DAC CODES
 
   logic [3:0] dip_q, dim_q, dqp_q, dqm_q;
@@ -173,10 +205,10 @@ module lah_ctrl (
       dqp_q <= '0;
       dqm_q <= '0;
     end else begin
-      dip_q <= tx_i[4] ? 4'd0 : tx_i[3:0];
-      dim_q <= tx_i[4] ? tx_i[3:0] : 4'd0;
-      dqp_q <= tx_q[4] ? 4'd0 : tx_q[3:0];
-      dqm_q <= tx_q[4] ? tx_q[3:0] : 4'd0;
+      dip_q <= mapped_i[4] ? 4'd0 : mapped_i[3:0];
+      dim_q <= mapped_i[4] ? mapped_i[3:0] : 4'd0;
+      dqp_q <= mapped_q[4] ? 4'd0 : mapped_q[3:0];
+      dqm_q <= mapped_q[4] ? mapped_q[3:0] : 4'd0;
     end
 
   // OUTPUTS

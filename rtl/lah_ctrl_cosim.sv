@@ -20,24 +20,28 @@ module lah_ctrl_cosim (
   wire        half, sa, sb, az, pin, cclk, done;
 
   lah_ctrl ctrl (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .wake (wake),
-      .tx_i (tx_i),
-      .tx_q (tx_q),
-      .cmp  (cmp),
-      .dip  (dip),
-      .dim  (dim),
-      .dqp  (dqp),
-      .dqm  (dqm),
-      .trim (trim),
-      .half (half),
-      .sa   (sa),
-      .sb   (sb),
-      .az   (az),
-      .pin  (pin),
-      .cclk (cclk),
-      .done (done)
+      .clk          (clk),
+      .rst_n        (rst_n),
+      .wake         (wake),
+      .tx_i         (tx_i),
+      .tx_q         (tx_q),
+      .qam          (1'b0),
+      .table_write  (1'b0),
+      .table_address(5'd0),
+      .table_data   (5'd0),
+      .cmp          (cmp),
+      .dip          (dip),
+      .dim          (dim),
+      .dqp          (dqp),
+      .dqm          (dqm),
+      .trim         (trim),
+      .half         (half),
+      .sa           (sa),
+      .sb           (sb),
+      .az           (az),
+      .pin          (pin),
+      .cclk         (cclk),
+      .done         (done)
   );
 
   assign digital_out = {done, trim, half, sa, sb, az, pin, cclk, dip, dim, dqp, dqm};

@@ -12,6 +12,10 @@ module lah_ctrl_reset_tb;
   logic       wake  = 1'bx;
   logic [4:0] tx_i  = 'x;
   logic [4:0] tx_q  = 'x;
+  logic       qam           = 1'bx;
+  logic       table_write   = 1'bx;
+  logic [4:0] table_address = 'x;
+  logic [4:0] table_data    = 'x;
 
   `include "lah_ctrl_hookup.svh"
 
