@@ -29,6 +29,7 @@ proc run_logged {folder name args} {
 
 set benches {
     bench lah_ctrl_tb       2251
+    qam   lah_ctrl_qam_tb   11397
     reset lah_ctrl_reset_tb 679
 }
 foreach {kind top minimum} $benches {
@@ -40,5 +41,6 @@ foreach {kind top minimum} $benches {
 
 # FIGURES
 
-puts "failures = [dict get $summary(bench) failures]"
+# failed checks of both self-checking benches
+puts "failures = [expr {[dict get $summary(bench) failures] + [dict get $summary(qam) failures]}]"
 puts "reset_unknown = [expr {[dict get $summary(reset) unknown] + [dict get $summary(reset) failures]}]"

@@ -8,6 +8,9 @@ export SDC_FILE = $(LAH_FLOW_DIR)/lah_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 export CORE_UTILIZATION = 40
+# The platform's 0.60 packs the cells under the met4 straps, where the detailed router could
+# not clear the spacing to the straps' via stacks (doc/notes/flow_strap_spacing.md).
+export PLACE_DENSITY = 0.45
 export NUM_CORES = 2
 
 # TIMING CORNERS

@@ -92,6 +92,9 @@ foreach corner $corners {
     }
 }
 
+# AREA
+set area [flow::cell_area [file join [dict get $variables LOG_DIR] 6_report.log]]
+
 puts "route_violations = $violations"
 foreach corner $corners {
     foreach section {setup hold} {
@@ -99,3 +102,5 @@ foreach corner $corners {
         puts "$name = [dict get $slacks $name]"
     }
 }
+puts "area_um2 = [dict get $area area_um2]"
+puts "instances = [dict get $area instances]"

@@ -9,9 +9,9 @@ set_timing_derate -late 1.05
 # The microcontroller's logic on the same die drives every input through a small buffer.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# The microcontroller drives wake, tx_i and tx_q from clk. It is given 30 % of the
-# period, and its outputs hold for at least 1 ns after the edge.
-set microcontroller [get_ports {wake tx_i[*] tx_q[*]}]
+# The microcontroller drives wake, the symbol, the mode and the table port from clk. It is
+# given 30 % of the period, and its outputs hold for at least 1 ns after the edge.
+set microcontroller [get_ports {wake tx_i[*] tx_q[*] qam table_write table_address[*] table_data[*]}]
 set_input_delay -clock clk -max 6.0 $microcontroller
 set_input_delay -clock clk -min 1.0 $microcontroller
 

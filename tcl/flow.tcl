@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval flow {
-    namespace export make_variables route_violations worst_slack
+    namespace export make_variables route_violations worst_slack cell_area
 }
 
 proc flow::ReadFile {path what} {
@@ -145,6 +145,86 @@ proc flow::worst_slack {path section} {
         error "timing log $path has no paths in its $section section"
     }
     return $worst
+}
+
+# AREA
+
+# Cell area in um^2 and instance count of the finished design, from the
+# report_cell_usage table of the flow's final report log with its fill
+# cells left out. The rows must add up to the table's total, and the area
+# must agree with the design area that report_design_area prints at finish,
+# which leaves the fill cells out as well and is rounded to 1 um^2.
+proc flow::cell_area {path} {
+    set text [ReadFile $path "final report"]
+    set lines [split $text \n]
+
+    # cell type table
+    set starts [lsearch -all -regexp $lines {^Cell type report:}]
+    if {[llength $starts] != 1} {
+        error "final report $path has [llength $starts] cell type tables, expected one"
+    }
+    set start [lindex $starts 0]
+    if {![regexp {^Cell type report:\s+Count\s+Area$} [string trimright [lindex $lines $start]]]} {
+        error "final report $path has an unreadable cell type header: [lindex $lines $start]"
+    }
+    set count 0
+    set area 0.0
+    set fill_count 0
+    set fill_area 0.0
+    set rows 0
+    set total {}
+    foreach line [lrange $lines $start+1 end] {
+        set line [string trimright $line]
+        if {![regexp {^  (\S.*?)\s+(\d+)\s+(\d+\.\d+)$} $line -> type number size]} {
+            error "final report $path has an unreadable line in its cell type table: $line"
+        }
+        set number [scan $number %d]
+        if {$type eq "Total"} {
+            set total [list $number $size]
+            break
+        }
+        incr rows
+        if {$type eq "Fill cell"} {
+            set fill_count $number
+            set fill_area $size
+        } else {
+            incr count $number
+            set area [expr {$area + $size}]
+        }
+    }
+    if {$total eq ""} {
+        error "final report $path ends its cell type table without a total"
+    }
+    if {$count == 0} {
+        error "final report $path lists no cells"
+    }
+    lassign $total total_count total_area
+    if {$count + $fill_count != $total_count
+            || abs($area + $fill_area - $total_area) > 0.01 * $rows} {
+        error "final report $path lists [expr {$count + $fill_count}] cells of\
+            [format %.2f [expr {$area + $fill_area}]] um^2 against a total of $total_count of\
+            $total_area um^2"
+    }
+
+    # design area at finish
+    set heading [lsearch -exact $lines "finish report_design_area"]
+    set design ""
+    if {$heading >= 0} {
+        foreach line [lrange $lines $heading+1 end] {
+            if {[regexp {^Design area (\d+(?:\.\d+)?) um\^2 \d+% utilization\.$} \
+                    [string trimright $line] -> design]} {
+                break
+            }
+        }
+    }
+    if {$design eq ""} {
+        error "final report $path has no design area at finish"
+    }
+    if {abs($design - $area) > 1.0} {
+        error "final report $path gives a design area of $design um^2 against\
+            [format %.2f $area] um^2 of cells"
+    }
+    return [dict create area_um2 [format %.2f $area] instances $count]
 }
 
 package provide flow 1.0

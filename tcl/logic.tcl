@@ -5,6 +5,7 @@ namespace eval logic {
     namespace export read_log summary
     variable formats {
         bench {{logic bench:} {^logic bench: (\d+) checks, (\d+) failures$} {checks failures}}
+        qam {{qam bench:} {^qam bench: (\d+) checks, (\d+) failures$} {checks failures}}
         reset {{reset test:} {^reset test: (\d+) checks, (\d+) failures, (\d+) unknown output bits$}
             {checks failures unknown}}
     }

@@ -108,4 +108,34 @@ test slack-2.8 {setup and hold sections swapped} -body {
         [catch {flow::worst_slack [case flow_sta_mislabelled.log] hold} b] $b
 } -match glob -result {1 {*setup section: min_delay/hold group asynchronous} 1 {*hold section: max_delay/setup group asynchronous}}
 
+# AREA
+
+test area-1.1 {final report of a clean run, fill cells left out} -body {
+    flow::cell_area [case flow_report.log]
+} -result {area_um2 10897.95 instances 1050}
+
+test area-2.1 {garbled row} -body {
+    flow::cell_area [case flow_report_garbled.log]
+} -returnCodes error -match glob -result {*unreadable line in its cell type table:   Sequential cell*5O99.89}
+
+test area-2.2 {report cut off before the design area} -body {
+    flow::cell_area [case flow_report_cut.log]
+} -returnCodes error -match glob -result {*has no design area at finish}
+
+test area-2.3 {rows that do not add up to the total} -body {
+    flow::cell_area [case flow_report_total.log]
+} -returnCodes error -match glob -result {*lists 3044 cells of 22915.73 um^2 against a total of 3044 of 21915.73 um^2}
+
+test area-2.4 {design area with the fill cells in it} -body {
+    flow::cell_area [case flow_report_fill.log]
+} -returnCodes error -match glob -result {*design area of 22916 um^2 against 10897.95 um^2 of cells}
+
+test area-2.5 {no cell type table} -body {
+    flow::cell_area [case flow_report_no_table.log]
+} -returnCodes error -match glob -result {*has 0 cell type tables, expected one}
+
+test area-2.6 {missing report} -body {
+    flow::cell_area [case no_such_report.log]
+} -returnCodes error -match glob -result {final report * is missing or unreadable}
+
 cleanupTests

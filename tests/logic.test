@@ -23,6 +23,10 @@ test summary-1.3 {reset test with unknown outputs and a failed check} -body {
     logic::summary [case_log logic_reset.txt] reset 679
 } -result {checks 679 failures 1 unknown 6}
 
+test summary-1.4 {16-QAM bench with two failed checks} -body {
+    logic::summary [case_log logic_qam.txt] qam 11397
+} -result {checks 11397 failures 2}
+
 test summary-2.1 {bench that stopped before its summary} -body {
     logic::summary [case_log logic_no_summary.txt] bench 2251
 } -returnCodes error -result {no 'logic bench:' summary line, so the logic bench did not finish}
@@ -66,6 +70,10 @@ test summary-2.10 {missing log} -body {
 
 test summary-2.11 {unknown kind} -body {
     logic::summary [case_log logic_good.txt] cosim 1
-} -returnCodes error -result {unknown bench kind cosim, expected one of bench reset}
+} -returnCodes error -result {unknown bench kind cosim, expected one of bench qam reset}
+
+test summary-2.12 {a 16-QAM summary is not a bench summary} -body {
+    logic::summary [case_log logic_qam.txt] bench 1
+} -returnCodes error -match glob -result {no 'logic bench:' summary line*}
 
 cleanupTests

@@ -108,12 +108,17 @@ module lah_ctrl_reset_tb;
     // clock stopped, rst_n low from time zero, wake and the symbols unknown
     watch("clock stopped", 400.0);
 
-    // clock running, reset released between edges
+    // clock running, reset released between edges, the mode and the table
+    // port unknown until the release
     wake    = 1'b0;
     tx_i    = '0;
     tx_q    = '0;
     running = 1'b1;
     watch("clock running", 47.0);
+    qam           = 1'b0;
+    table_write   = 1'b0;
+    table_address = '0;
+    table_data    = '0;
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
 

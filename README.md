@@ -176,6 +176,7 @@ each must turn a passing row into a failing one.
 | `core_lower_mim.patch` | the stack's lower gate MIMs drawn with the upper gates' 7 um cell | LVS of lah_core |
 | `strap_vias.patch` | the strap stacks over the DAC array's vss bands drawn without their via2, which LVS cannot see | vss_return |
 | `logic_keeps_disagreement.patch` | a bit kept when the two decisions disagree | logic_bench |
+| `qam_index_swap.patch` | the I and Q levels swapped in the 16-QAM table index | logic_bench |
 
 Every fault run gets an equal share of the cores, two of eight here. Aimed at the cal row, the
 half-cell slip failed all 30 samples (0.459 to 0.565 dB after the calibration), but its fault

@@ -8,17 +8,53 @@ every output is forced to a known level and every DAC code to 0.
 |---|---|---|
 | clk, rst_n, wake | input | clock, reset, and the start of a calibration on its rising edge |
 | tx_i[4:0], tx_q[4:0] | input | symbol as sign (bit 4 set for negative) and magnitude |
+| qam | input | 16-QAM mode, symbols mapped through the table while high |
+| table_write, table_address[4:0], table_data[4:0] | input | table write port |
 | cmp | input | comparator decision, high for hold A above hold B |
 | dip, dim, dqp, dqm [3:0] | output | DAC codes |
 | trim[4:0], half | output | Q trim and the half cell, high after done |
 | sa, sb, az, pin, cclk | output | hold tracking, auto-zero, preamp input switches and comparator clock |
 | done | output | calibration finished |
 
+## 16-QAM mode
+
+With qam high at a rising edge of clk, the symbol is looked up in a table of 16 entries, and the
+class-B mapper sends the entry's words in place of tx_i and tx_q. The entry is named by the top
+two bits of each word, so the magnitudes 5 and 15 name the inner and outer levels in both modes.
+
+| Entry bit | Input | Meaning |
+|---|---|---|
+| 3 | tx_i[4] | I sign, 1 for negative |
+| 2 | tx_i[3] | I level, 1 for outer |
+| 1 | tx_q[4] | Q sign, 1 for negative |
+| 0 | tx_q[3] | Q level, 1 for outer |
+
+Bits 2:0 of tx_i and tx_q are ignored in this mode. Every entry holds an I half and a Q half,
+each a 5-bit sign-magnitude word in the format of tx_i. A calibration keeps the DACs as in the
+QPSK mode, and with qam low every output is exactly as it was before the table was added.
+
+The table is written through a synchronous port:
+
+| Item | Rule |
+|---|---|
+| Signals | table_write, table_address[4:0] and table_data[4:0], driven from clk like tx_i |
+| Timing | sampled on the rising edge of clk with the input delays of tx_i (Flow) |
+| Entry and half | table_address[4:1] selects the entry, table_address[0] the half (0 for I, 1 for Q) |
+| Rate | one half on every edge with table_write high, so a whole table takes 32 edges |
+| Taking effect | the symbol clocked on the write edge still gets the old word, and later symbols the new one |
+| Mode and calibration | writes are taken with qam high or low and during a calibration |
+| Reset contents | the uncorrected constellation, I half {entry[3], entry[2] ? 15 : 5} and Q half {entry[1], entry[0] ? 15 : 5} |
+| Writes after reset | lost while rst_n is low and on the two edges that release the synchronizer, taken from the third rising edge after rst_n rises |
+
+The table is reloaded by the synchronised reset, so a pulse on rst_n that spans no clock edge
+also restores the uncorrected constellation.
+
 ## Testbench
 
-`benches/logic.tcl` compiles and runs two Icarus benches from `benches/logic/` and prints
+`benches/logic.tcl` compiles and runs three Icarus benches from `benches/logic/` and prints
 `failures` and `reset_unknown` (the logic bench of `signoff/lahstack.toml`, rows logic_bench and
-logic_reset). Both decide as the envelope model does: hold A and hold B take the level of the
+logic_reset). `failures` adds up the failed checks of lah_ctrl_tb and lah_ctrl_qam_tb, and each
+bench must also run at least its own number of checks. All three decide as the envelope model does: hold A and hold B take the level of the
 DAC state when sa or sb falls, the Q level is scaled by the trim gain (55 + trim + half/2)/69.1,
 and the comparator gives A - B + offset > 0 on the rising edge of cclk and holds it.
 
@@ -35,9 +71,31 @@ lah_ctrl_tb checks:
   together, cclk only with pin);
 - the class-B mapper for all 1,024 (tx_i, tx_q) pairs after done.
 
+lah_ctrl_qam_tb runs the same checks before any wake and after a calibration:
+
+- the DAC codes of all 1,024 (tx_i, tx_q) pairs in 16-QAM mode with the table from reset, so
+  that every entry is read through all 64 settings of the ignored bits;
+- the same after a table is written on 32 consecutive edges in which every I half and every Q
+  half is distinct, sign included, with no magnitude 0 and with unequal I and Q levels in every
+  entry;
+- each half of each entry written alone while its own symbol is sent, with a word that no other
+  entry holds, the old codes on the write edge and the new ones on the next, and all 16 entries
+  read back after every write;
+- the class-B mapper for all 1,024 pairs with qam low and a written table;
+- 256 symbols with qam toggled at random boundaries, every fourth one a change of mode alone,
+  each checked 4 ns after the inputs change (still the previous symbol) and after the next edge.
+
+It then writes a new table on the first 32 edges of a calibration with random symbols and
+mode, which must end after 46 edges on the trim of the same calibration without writes, with
+only the calibration's codes on the DACs, and must leave the new table in place. A reset of
+50 ns before the calibration and one of 4 ns (spanning no edge) after it must each reload the
+uncorrected table, with writes on the first three edges after the release of which only the
+third is kept. Whenever table_write is low, table_address and table_data are random.
+
 lah_ctrl_reset_tb holds rst_n low from time zero with the clock stopped and the inputs
-unknown, and counts every unknown output bit every nanosecond for 400 ns. It then resets a
-running calibration after 3, 17, 30 and 45 edges, for 50 ns and for 4 ns, and checks that the
+unknown, and counts every unknown output bit every nanosecond for 400 ns. The mode and the table
+port stay unknown while the clock starts, and are driven low when rst_n is released. It then
+resets a running calibration after 3, 17, 30 and 45 edges, for 50 ns and for 4 ns, and checks that the
 logic stays idle until a new wake and that the new wake ends on the undisturbed trim.
 
 ## Flow
@@ -50,7 +108,7 @@ repairs both corners. Its own `make lvs` fails as installed on sky130hd and is n
 
 | Input or output | Constraint |
 |---|---|
-| wake, tx_i, tx_q | 6.0 ns after the rising edge at most, held 1.0 ns |
+| wake, tx_i, tx_q, qam, table_write, table_address, table_data | 6.0 ns after the rising edge at most, held 1.0 ns |
 | cmp | 2.0 ns after the falling edge at most, held to the falling edge |
 | rst_n | false path, the synchronizer's own paths and the recovery checks are timed |
 | outputs | 6.0 ns before the next rising edge, 10 fF |
