@@ -46,7 +46,7 @@ The table is written through a synchronous port:
 | Reset contents | the uncorrected constellation, I half {entry[3], entry[2] ? 15 : 5} and Q half {entry[1], entry[0] ? 15 : 5} |
 | Writes after reset | lost while rst_n is low and on the two edges that release the synchronizer, taken from the third rising edge after rst_n rises |
 
-The table is reloaded by the synchronised reset, so a pulse on rst_n that spans no clock edge
+The table is reloaded by the synchronized reset, so a pulse on rst_n that spans no clock edge
 also restores the uncorrected constellation.
 
 ## Testbench
@@ -54,9 +54,10 @@ also restores the uncorrected constellation.
 `benches/logic.tcl` compiles and runs three Icarus benches from `benches/logic/` and prints
 `failures` and `reset_unknown` (the logic bench of `signoff/lahstack.toml`, rows logic_bench and
 logic_reset). `failures` adds up the failed checks of lah_ctrl_tb and lah_ctrl_qam_tb, and each
-bench must also run at least its own number of checks. All three decide as the envelope model does: hold A and hold B take the level of the
-DAC state when sa or sb falls, the Q level is scaled by the trim gain (55 + trim + half/2)/69.1,
-and the comparator gives A - B + offset > 0 on the rising edge of cclk and holds it.
+bench must also run at least its own number of checks. All three decide as the envelope model
+does: hold A and hold B take the level of the DAC state when sa or sb falls, the Q level is
+scaled by the trim gain (55 + trim + half/2)/69.1, and the comparator gives A - B + offset > 0
+on the rising edge of cclk and holds it.
 
 lah_ctrl_tb checks:
 
@@ -92,10 +93,10 @@ only the calibration's codes on the DACs, and must leave the new table in place.
 uncorrected table, with writes on the first three edges after the release of which only the
 third is kept. Whenever table_write is low, table_address and table_data are random.
 
-lah_ctrl_reset_tb holds rst_n low from time zero with the clock stopped and the inputs
-unknown, and counts every unknown output bit every nanosecond for 400 ns. The mode and the table
-port stay unknown while the clock starts, and are driven low when rst_n is released. It then
-resets a running calibration after 3, 17, 30 and 45 edges, for 50 ns and for 4 ns, and checks that the
+lah_ctrl_reset_tb holds rst_n low from time zero with the clock stopped and the inputs unknown,
+and counts every unknown output bit every nanosecond for 400 ns. The mode and the table port
+stay unknown while the clock starts, and are driven low when rst_n is released. It then resets a
+running calibration after 3, 17, 30 and 45 edges, for 50 ns and for 4 ns, and checks that the
 logic stays idle until a new wake and that the new wake ends on the undisturbed trim.
 
 ## Flow
@@ -103,8 +104,12 @@ logic stays idle until a new wake and that the new wake ends on the undisturbed 
 `flow/flow.tcl` takes lah_ctrl through the stock OpenROAD flow on sky130hd (`flow/config.mk`)
 at a 20 ns clock and prints the routing violations and the worst setup and hold slacks at the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, each loaded alone with the
-flow's SPEF and a 5 % derate on every cell and net delay (`flow/lah_ctrl.sdc`). The flow
-repairs both corners. Its own `make lvs` fails as installed on sky130hd and is not run.
+flow's SPEF and a 5 % derate on every cell and net delay (`flow/lah_ctrl.sdc`). It also
+prints the cell area and the cell count of the flow's final report with the fill cells left
+out (`area_um2` and `instances`), which have no limit. The flow repairs both corners. The
+placement density is 0.45, below the platform's 0.60, so that the router can clear the via
+stacks under the met4 straps (Detailed routing beside the strap via stacks). Its own
+`make lvs` fails as installed on sky130hd and is not run.
 
 | Input or output | Constraint |
 |---|---|
@@ -115,23 +120,37 @@ repairs both corners. Its own `make lvs` fails as installed on sky130hd and is n
 
 ## Results
 
-From the clean-clone sign-off run of `make test` on commit 3304b28 (bench logic, bench flow):
+The figures below come from two runs on commit 7159c44. The logic bench rows are from
+`signoff sim signoff/lahstack.toml logic`, and the flow rows from
+`signoff sim signoff/lahstack.toml flow`, each from the project's root with `--out` in `build/`.
 
-| Figure | Result | Row and limit |
+| Figure | Result | Row and limit | Run |
+|---|---|---|---|
+| Failed checks of lah_ctrl_tb and lah_ctrl_qam_tb | 0 of 2,251 and 0 of 11,397 | logic_bench, 0 | logic |
+| Unknown output bits and failed checks of lah_ctrl_reset_tb | 0 (679 checks) | logic_reset, 0 | logic |
+| Routing violations | 0 | flow_route, 0 | flow |
+| Worst setup slack at the slow library, ns | 1.6311 | flow_setup_slow, at least 0 | flow |
+| Worst hold slack at the slow library, ns | 0.3945 | flow_hold_slow, at least 0 | flow |
+| Worst setup slack at the fast library, ns | 3.1575 | flow_setup_fast, at least 0 | flow |
+| Worst hold slack at the fast library, ns | 0.1846 | flow_hold_fast, at least 0 | flow |
+| Cell area without fill, um^2 (`area_um2`) | 10,897.95 | none | flow |
+| Cells without fill (`instances`) | 1,050 | none | flow |
+
+The table takes 160 of the 198 flops. The worst setup path at both libraries ends on cclk,
+which is launched on the falling edge and leaves 4 ns to its output delay. The worst hold
+paths at both libraries are removal checks of the reset synchronizer's output at its flops.
+The flow took 433 s in the run above, against 217 s and 246 s for the logic without the table
+in the clean-clone runs of commits f1a9558 and 3304b28. The routed netlist of the flow run
+(`6_final.v`) also passes all three benches in Icarus with the kit's functional cell models
+(`-DFUNCTIONAL -DUNIT_DELAY=#0`).
+
+Two planted faults are aimed at logic_bench, and each was run as `signoff sim` of the logic
+bench in a copy of commit 7159c44 with the patch applied:
+
+| Patch | Slip | Failed checks |
 |---|---|---|
-| Failed checks of lah_ctrl_tb | 0 of 2,251 | logic_bench, 0 |
-| Unknown output bits and failed checks of lah_ctrl_reset_tb | 0 (679 checks) | logic_reset, 0 |
-| Routing violations | 0 | flow_route, 0 |
-| Worst setup slack at the slow library, ns | 1.871 | flow_setup_slow, at least 0 |
-| Worst hold slack at the slow library, ns | 0.204 | flow_hold_slow, at least 0 |
-| Worst setup slack at the fast library, ns | 3.261 | flow_setup_fast, at least 0 |
-| Worst hold slack at the fast library, ns | 0.116 | flow_hold_fast, at least 0 |
+| `tests/faults/logic_keeps_disagreement.patch` | a disagreement keeps the bit | 72 of lah_ctrl_tb (the 10 disagreement checks and 62 searches with an offset), 0 of lah_ctrl_qam_tb |
+| `tests/faults/qam_index_swap.patch` | the I and Q levels swapped in the table index | 4,428 of lah_ctrl_qam_tb, 0 of lah_ctrl_tb |
 
-The worst setup path at both libraries ends on cclk, which is launched on the falling edge
-and leaves 4 ns to its output delay. The worst hold path at the fast library is the removal
-check of the reset synchronizer's output at its flops. The flow took 217 s in the clean-clone
-run of commit f1a9558 and 246 s in that of 3304b28.
-
-The planted fault `tests/faults/logic_keeps_disagreement.patch` makes a disagreement keep the
-bit. lah_ctrl_tb then fails 80 checks (every disagreement check and 70 searches with an
-offset).
+Under the index swap the 16-QAM checks of the symbols with unequal I and Q levels fail, and
+the class-B mapper with qam low passes. The unpatched copy passes both benches.

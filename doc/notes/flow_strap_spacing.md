@@ -23,5 +23,6 @@ The placement density is set to 0.45 in `flow/config.mk`, and the core utilizati
 40 %. The router then clears its 249 violations in four iterations and ends with 0. A run with
 a core margin of 4 um as well routed clean too, so the margin was not kept.
 
-The larger logic also takes longer in the flow. The run at 0.45 took 834 s with one core on a
-loaded machine, so the flow bench is given 20 minutes in `signoff/lahstack.toml`.
+The larger logic also takes longer in the flow. The first run at 0.45 took 834 s with one core
+on a loaded machine, and the flow bench in `signoff sim` on commit 7159c44 took 433 s with its
+two, so the bench is given 20 minutes in `signoff/lahstack.toml`.
