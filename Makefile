@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp build/rtl/lah_ctrl_qam_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex pex-rc datasheet clean
+.PHONY: all rtl model tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex pex-rc qam-table datasheet clean
 
 all: rtl model
 
@@ -111,6 +111,13 @@ pex: model extract
 # capacitance-only core; the resistive transient takes about 20 minutes on one core
 pex-rc: rtl model extract
 	signoff sim benches/pexrc.toml pa_rc --corner ss_cold --out build/pexrc
+
+# 16-QAM TABLE
+# searched on the model at tt, on the extracted core already in build/, and kept in benches/, where
+# every corner's qam_table run and the transistor benches read it
+qam-table: rtl model
+	signoff sim $(CONFIG) qam_table --corner tt --out build/qam_table
+	cp build/qam_table/spec/qam_table/tt/qam_table.txt benches/qam_table_tt.txt
 
 # MISMATCH
 SEEDS := 30

@@ -7,12 +7,13 @@ source [file join [file dirname [info script]] .. tcl spicerun.tcl]
 #   cal        the wake calibration on the model over one mismatch sample
 #   trim_step  the true I/Q ratio swept across one trim step at three places in the range
 #   qam        16-QAM after the calibration, on the model
+#   qam_table  the 16-QAM predistortion table searched on the model after the calibration
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {agree cal trim_step qam}} {
-    error "usage: tclsh benches/model.tcl agree|cal|trim_step|qam"
+if {[llength $argv] != 1 || [lindex $argv 0] ni {agree cal trim_step qam qam_table}} {
+    error "usage: tclsh benches/model.tcl agree|cal|trim_step|qam|qam_table"
 }
 set mode [lindex $argv 0]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD_LO} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD_LO SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         error "$name is not set; run this as a signoff command bench"
     }
@@ -21,30 +22,40 @@ set root [pwd]
 set folder [file normalize $env(SIGNOFF_DIR)]
 set includes ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 set vdd_lo $env(SIGNOFF_VDD_LO)
+set corner $env(SIGNOFF_CORNER)
 set started [clock milliseconds]
 set flo 915e6
+
+proc wrapped {angle} {
+    set pi [expr {acos(-1.0)}]
+    return [expr {$angle - 2.0 * $pi * round($angle / (2.0 * $pi))}]
+}
 
 proc transistor_deck {name {changes {}}} {
     global root includes folder
     spicerun::run $folder $name [spicerun::deck [file join $root benches $name.sp] $includes $root $changes]
 }
 
-proc model_deck {name} {
+proc model_deck {name {changes {}}} {
     global root folder vdd_lo
-    set text [spicerun::deck [file join $root benches $name.sp] ".param vdd_lo=$vdd_lo\n" $root]
+    set text [spicerun::deck [file join $root benches $name.sp] ".param vdd_lo=$vdd_lo\n" $root $changes]
     return [spicerun::run $folder $name $text]
 }
 
 # DAC CODE TABLES
 # RF current of each DAC alone at each code; the keep-alive currents of a sign pair
-# cancel in the mixer, so code 0 is 0
+# cancel in the mixer, so code 0 is 0. Each DAC's phase is taken against its own axis,
+# the axes set by I+ at code 12 and Q+ leading I+.
 
-proc rf_amplitude {name} {
+proc rf_current {name} {
     global folder flo
     set data [lahmeas::read_wrdata [file join $folder $name.txt] {time idiff}]
     set times [lahmeas::column $data time]
-    lassign [lahmeas::fundamental $times [lahmeas::column $data idiff] $flo 8 [lindex $times end]] amplitude
-    return $amplitude
+    return [lahmeas::fundamental $times [lahmeas::column $data idiff] $flo 8 [lindex $times end]]
+}
+
+proc rf_amplitude {name} {
+    return [lindex [rf_current $name] 0]
 }
 
 proc rf_tables {codes} {
@@ -54,17 +65,36 @@ proc rf_tables {codes} {
     }
     transistor_deck model_rf $changes
     set tables {}
-    foreach dac {ip im qp qm} {
+    set reference [lindex [rf_current model_rf_ip12] 1]
+    set pi [expr {acos(-1.0)}]
+    foreach dac {ip im qp qm} axis {0 2 1 3} {
         set table {0.0}
+        set phases {0.0}
         for {set code 1} {$code < 16} {incr code} {
             if {$codes eq "all" || $code in $codes} {
-                lappend table [rf_amplitude model_rf_$dac$code]
+                lassign [rf_current model_rf_$dac$code] amplitude phase
+                lappend table $amplitude
+                lappend phases [wrapped [expr {$phase - $reference - $axis * $pi / 2.0}]]
             } else {
                 lappend table 0.0
+                lappend phases 0.0
             }
         }
         dict set tables $dac $table
+        dict set tables p$dac $phases
         puts [format "rf12_%s_ma = %.5f" $dac [expr {[lindex $table 12] * 1e3}]]
+    }
+    foreach dac {ip qp} {
+        foreach code {4 15} {
+            if {$codes eq "all"} {
+                puts [format "phase_%s%d_deg = %.3f" $dac $code [expr {[lindex [dict get $tables p$dac] $code] * 180.0 / $pi}]]
+            }
+        }
+    }
+    set quadrature [expr {[lindex [dict get $tables pqp] 12] - [lindex [dict get $tables pip] 12]}]
+    puts [format "quadrature_error_deg = %.3f" [expr {$quadrature * 180.0 / $pi}]]
+    if {abs($quadrature) > $pi / 6.0} {
+        error "Q+ is not 90 degrees ahead of I+ at code 12 in model_rf"
     }
     foreach trim {0 31} {
         dict set tables trim$trim [rf_amplitude model_rf_trim$trim]
@@ -111,38 +141,64 @@ proc detector_band {} {
 
 # COMPRESSION
 # I+ = Q+ through codes 4, 8, 11 and 13 into the board, then full code; the full-code
-# point is not fitted
+# point is not fitted. Each point is {amplitude phase}.
 
 proc loaded_points {} {
     global folder flo
     transistor_deck model_load
-    set data [lahmeas::read_wrdata [file join $folder model_load.txt] {time v(rf)}]
     set windows {}
     foreach end {30e-9 65e-9 100e-9 135e-9 170e-9} {
         lappend windows [list [expr {$end - 10e-9}] [expr {$end - 0.3e-9}]]
     }
-    set amplitudes {}
-    foreach point [lahmeas::demodulate [lahmeas::column $data time] [lahmeas::column $data v(rf)] $flo 8 $windows] {
-        lappend amplitudes [expr {hypot([lindex $point 0], [lindex $point 1])}]
-    }
-    return $amplitudes
+    return [model::load_points [file join $folder model_load.txt] $flo 8 $windows]
 }
 
 proc drive {tables ip qp} {
-    return [expr {hypot([lindex [dict get $tables ip] $ip], [lindex [dict get $tables qp] $qp])}]
+    lassign [model::code_current $tables 1.0 $ip $qp] ci cq
+    return [expr {hypot($ci, $cq)}]
 }
 
 # g, Asat and p from the four reduced codes of model_load
 proc compression_fit {tables measured} {
     set points {}
-    foreach code {4 8 11 13} amplitude [lrange $measured 0 3] {
-        lappend points [list [drive $tables $code $code] $amplitude]
+    foreach code {4 8 11 13} point [lrange $measured 0 3] {
+        lappend points [list [drive $tables $code $code] [lindex $point 0]]
     }
     set fit [model::fit_compression $points]
     puts [format "gain_ohm = %.3f" [dict get $fit gain]]
     puts [format "asat_v = %.4g" [dict get $fit asat]]
     puts [format "sharpness = %.4f" [dict get $fit p]]
     puts [format "fit_rms_db = %.4f" [dict get $fit rms_db]]
+    return $fit
+}
+
+# AM-PM
+# The output's phase at each code less the phase of x there; x has I+ = Q+ at trim 16,
+# where the Q gain is 1. Returns the compression fit with c1 and c2 added, and the
+# transistors' phase at full code relative to the small-signal phase (phase_full).
+
+proc input_phase {tables code} {
+    lassign [model::code_current $tables 1.0 $code $code] ci cq
+    return [expr {atan2($cq, $ci)}]
+}
+
+proc am_pm_fit {tables measured fit} {
+    set points {}
+    foreach code {4 8 11 13} point [lrange $measured 0 3] {
+        lappend points [list [drive $tables $code $code] [expr {[lindex $point 1] - [input_phase $tables $code]}]]
+    }
+    set phase_fit [model::fit_am_pm $points [dict get $fit gain]]
+    set degree [expr {180.0 / acos(-1.0)}]
+    puts [format "pm1_deg_per_v = %.4f" [expr {[dict get $phase_fit c1] * $degree}]]
+    puts [format "pm2_deg_per_v2 = %.4f" [expr {[dict get $phase_fit c2] * $degree}]]
+    puts [format "phase_fit_rms_deg = %.4f" [dict get $phase_fit rms_deg]]
+    foreach code {4 8 11 13 15} point $measured {
+        set relative [wrapped [expr {[lindex $point 1] - [input_phase $tables $code] - [dict get $phase_fit phase0]}]]
+        puts [format "phase_code%d_deg = %.4f" $code [expr {$relative * $degree}]]
+    }
+    dict set fit c1 [dict get $phase_fit c1]
+    dict set fit c2 [dict get $phase_fit c2]
+    dict set fit phase_full [wrapped [expr {[lindex $measured 4 1] - [input_phase $tables 15] - [dict get $phase_fit phase0]}]]
     return $fit
 }
 
@@ -177,7 +233,14 @@ proc calibrate {more} {
     }
     lappend events [list $time 1 0 0 0]
     spicerun::write_file [file join $folder model_cal.vec] [model::stimulus $events]
-    model_deck model_cal
+
+    # the deck's 2.1 us holds 20 symbols after done; more run longer
+    set changes {}
+    if {$time > 2.05e-6} {
+        set stop [expr {ceil(($time + 50e-9) / 100e-9) / 10.0}]
+        set changes [list [list {tran 0.1n 2.1u 0 0.5n} "tran 0.1n ${stop}u 0 0.5n"]]
+    }
+    model_deck model_cal $changes
 
     set data [lahmeas::read_wrdata [file join $folder model_cal.txt] \
         {time v(env) v(yi) v(yq) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(half)}]
@@ -198,11 +261,26 @@ proc mismatch_db {outputs} {
     return [lahmeas::iq_balance_db {*}[lmap output $outputs {lindex $output 0}]]
 }
 
-proc write_card {tables trim gain asat p band} {
+proc write_card {tables trim gain asat p band {c1 0.0} {c2 0.0}} {
     global folder vdd_lo
-    set card [model::model_card lah_env_fit $tables $trim $gain $asat $p $band]
+    set card [model::model_card lah_env_fit $tables $trim $gain $asat $p $band $c1 $c2]
     spicerun::write_file [file join $folder model_card.inc] \
         "$card+ vth=[expr {$vdd_lo / 2.0}] vhigh=$vdd_lo\n"
+}
+
+# SCALE CHOICE
+# The highest mean output power among the unit levels whose EVM lies within 0.5 % of the
+# lowest EVM of the sweep. Returns that level's search.
+proc scale_choice {sweep} {
+    set lowest [tcl::mathfunc::min {*}[lmap search $sweep {dict get $search evm_pct}]]
+    set chosen {}
+    foreach search $sweep {
+        if {[dict get $search evm_pct] <= $lowest + 0.5
+            && ($chosen eq "" || [dict get $search pout_dbm] > [dict get $chosen pout_dbm])} {
+            set chosen $search
+        }
+    }
+    return $chosen
 }
 
 # The calibration compares single DACs at code 12, where compression acts alike on the
@@ -214,14 +292,18 @@ switch $mode {
         set tables [rf_tables all]
         set trim [trim_table $tables]
         set measured [loaded_points]
-        set fit [compression_fit $tables $measured]
+        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
         dict with fit {}
-        write_card $tables $trim $gain $asat $p 0.0
+        write_card $tables $trim $gain $asat $p 0.0 $c1 $c2
         set log [model_deck model_full]
         set pout_model [mc::read_echo $log pout_model_dbm]
-        set pout [model::dbm [lindex $measured 4]]
+        set phase_model [wrapped [expr {[mc::read_echo $log phase_model_rad] - [input_phase $tables 15]}]]
+        set pout [model::dbm [lindex $measured 4 0]]
+        set degree [expr {180.0 / acos(-1.0)}]
         puts [format "pout_dbm = %.4f" $pout]
         puts [format "dp_db = %.4f" [expr {abs($pout_model - $pout)}]]
+        puts [format "phase_full_deg = %.4f" [expr {$phase_full * $degree}]]
+        puts [format "phase_full_model_deg = %.4f" [expr {$phase_model * $degree}]]
     }
     cal {
         # the calibration drives codes 0 and 12 alone, so the tables hold those two
@@ -277,9 +359,10 @@ switch $mode {
         set tables [rf_tables all]
         set trim [trim_table $tables]
         set band [detector_band]
-        set fit [compression_fit $tables [loaded_points]]
+        set measured [loaded_points]
+        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
         dict with fit {}
-        write_card $tables $trim $gain $asat $p $band
+        write_card $tables $trim $gain $asat $p $band $c1 $c2
 
         # 16-QAM at levels 1 and 3, as codes 5 and 15
         set symbols {}
@@ -294,6 +377,90 @@ switch $mode {
         set constellation [lmap output [lrange [dict get $result outputs] 8 end] {lrange $output 1 2}]
         puts [format "trim_code = %d" [dict get $result code]]
         puts [format "evm_pct = %.3f" [lahmeas::evm_percent $constellation $sent]]
+    }
+    qam_table {
+        set tables [rf_tables all]
+        set trim [trim_table $tables]
+        set band [detector_band]
+        set measured [loaded_points]
+        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
+        dict with fit {}
+        write_card $tables $trim $gain $asat $p $band $c1 $c2
+
+        # trim reached by the calibration
+        set result [calibrate {}]
+        set code [dict get $result code]
+        set half [dict get $result half]
+        set gq [model::trim_gain $trim $code $half]
+        puts [format "trim_code = %d" $code]
+        puts [format "half_after_done = %d" $half]
+
+        # SCALE
+        # The unit level is swept against the largest that the corner points can reach, the
+        # output at I = Q = 15 over 3 sqrt(2). The quantisation floor is the same search on the
+        # amplitude tables alone with the stack linear.
+        set linear_fit [dict create gain $gain asat 1e30 p 1.0 c1 0.0 c2 0.0]
+        set amplitude_tables [dict filter $tables key ip im qp qm]
+        set sweeps {}
+        foreach name {model linear} model [list $fit $linear_fit] model_tables [list $tables $amplitude_tables] {
+            lassign [model::envelope $model {*}[model::code_current $model_tables $gq 15 15]] yi yq
+            set reach [expr {hypot($yi, $yq) / (3.0 * sqrt(2.0))}]
+            set sweep {}
+            set previous {}
+            for {set step 0} {$step <= 90} {incr step} {
+                set fraction [expr {0.60 + 0.005 * $step}]
+                set search [model::search_table $model $model_tables $gq [expr {$fraction * $reach}]]
+                dict set search fraction $fraction
+                lappend sweep $search
+                if {[dict get $search table] ne $previous} {
+                    puts [format "%s scale %.3f: unit level %.4f V, evm %.3f %%, pout %.3f dBm" $name $fraction \
+                        [expr {$fraction * $reach}] [dict get $search evm_pct] [dict get $search pout_dbm]]
+                }
+                set previous [dict get $search table]
+            }
+            dict set sweeps $name [scale_choice $sweep]
+        }
+        set chosen [dict get $sweeps model]
+        set table [dict get $chosen table]
+        set floor [dict get $sweeps linear]
+        puts [format "scale = %.3f" [dict get $chosen fraction]]
+        puts [format "evm_search_pct = %.3f" [dict get $chosen evm_pct]]
+        puts [format "pout_search_dbm = %.3f" [dict get $chosen pout_dbm]]
+        puts [format "scale_quantisation = %.3f" [dict get $floor fraction]]
+        puts [format "evm_quantisation_pct = %.3f" [dict get $floor evm_pct]]
+        puts [format "pout_quantisation_dbm = %.3f" [dict get $floor pout_dbm]]
+
+        set text [model::format_table $table $corner]
+        spicerun::write_file [file join $folder qam_table.txt] $text
+        puts -nonewline $text
+
+        # PASSES ON THE MODEL
+        # the uncorrected table, the table found and the tt table, one after the other
+        set passes [list reset [model::reset_table] table $table]
+        set tt_path [file join $root benches qam_table_tt.txt]
+        if {[file exists $tt_path]} {
+            lappend passes tt_table [model::read_table $tt_path]
+        } else {
+            puts "$tt_path is not there yet, so the tt table is not run"
+        }
+        set symbols {}
+        dict for {name codes} $passes {
+            lappend symbols {*}$codes
+        }
+        set result [calibrate $symbols]
+        if {[dict get $result code] != $code || [dict get $result half] != $half} {
+            error "the second calibration reached trim [dict get $result code] and half [dict get $result half], the first $code and $half"
+        }
+        set sent [model::qam_levels]
+        set outputs [lrange [dict get $result outputs] 8 end]
+        set index 0
+        dict for {name codes} $passes {
+            set constellation [lmap output [lrange $outputs $index [expr {$index + 15}]] {lrange $output 1 2}]
+            incr index 16
+            puts [format "evm_%s_pct = %.3f" $name [lahmeas::evm_percent $constellation $sent]]
+            puts [format "symbol_errors_%s = %d" $name [lahmeas::symbol_errors $constellation $sent]]
+            puts [format "pout_%s_dbm = %.3f" $name [model::mean_dbm $constellation]]
+        }
     }
 }
 puts [format "run_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -12,5 +12,7 @@ nenv high high high high low low low low high high high high low low low low
 op
 let pout = 10*log10(v(env)^2/100/1e-3)
 echo "pout_model_dbm = $&pout"
+let phase = atan(v(yq)/v(yi))
+echo "phase_model_rad = $&phase"
 .endc
 .end

@@ -82,6 +82,73 @@ module lah_env(dip0, dip1, dip2, dip3, dim0, dim1, dim2, dim3,
   parameter real aqm14 = 0.007;
   parameter real aqm15 = 0.0075;
 
+  // CODE PHASES
+  // phase of each DAC's RF current at each code against its own axis (rad), the axes set by I+ at code 12
+  parameter real pip0 = 0;
+  parameter real pip1 = 0;
+  parameter real pip2 = 0;
+  parameter real pip3 = 0;
+  parameter real pip4 = 0;
+  parameter real pip5 = 0;
+  parameter real pip6 = 0;
+  parameter real pip7 = 0;
+  parameter real pip8 = 0;
+  parameter real pip9 = 0;
+  parameter real pip10 = 0;
+  parameter real pip11 = 0;
+  parameter real pip12 = 0;
+  parameter real pip13 = 0;
+  parameter real pip14 = 0;
+  parameter real pip15 = 0;
+  parameter real pim0 = 0;
+  parameter real pim1 = 0;
+  parameter real pim2 = 0;
+  parameter real pim3 = 0;
+  parameter real pim4 = 0;
+  parameter real pim5 = 0;
+  parameter real pim6 = 0;
+  parameter real pim7 = 0;
+  parameter real pim8 = 0;
+  parameter real pim9 = 0;
+  parameter real pim10 = 0;
+  parameter real pim11 = 0;
+  parameter real pim12 = 0;
+  parameter real pim13 = 0;
+  parameter real pim14 = 0;
+  parameter real pim15 = 0;
+  parameter real pqp0 = 0;
+  parameter real pqp1 = 0;
+  parameter real pqp2 = 0;
+  parameter real pqp3 = 0;
+  parameter real pqp4 = 0;
+  parameter real pqp5 = 0;
+  parameter real pqp6 = 0;
+  parameter real pqp7 = 0;
+  parameter real pqp8 = 0;
+  parameter real pqp9 = 0;
+  parameter real pqp10 = 0;
+  parameter real pqp11 = 0;
+  parameter real pqp12 = 0;
+  parameter real pqp13 = 0;
+  parameter real pqp14 = 0;
+  parameter real pqp15 = 0;
+  parameter real pqm0 = 0;
+  parameter real pqm1 = 0;
+  parameter real pqm2 = 0;
+  parameter real pqm3 = 0;
+  parameter real pqm4 = 0;
+  parameter real pqm5 = 0;
+  parameter real pqm6 = 0;
+  parameter real pqm7 = 0;
+  parameter real pqm8 = 0;
+  parameter real pqm9 = 0;
+  parameter real pqm10 = 0;
+  parameter real pqm11 = 0;
+  parameter real pqm12 = 0;
+  parameter real pqm13 = 0;
+  parameter real pqm14 = 0;
+  parameter real pqm15 = 0;
+
   // Q TRIM
   // gain of the Q reference at each trim code, and the step the half cell adds
   parameter real gt0 = 0.83234;
@@ -122,12 +189,15 @@ module lah_env(dip0, dip1, dip2, dip3, dim0, dim1, dim2, dim3,
   parameter real gain = 100.0;              // transimpedance into 50 ohm at small signal (V/A)
   parameter real asat = 1.2;                // saturated output amplitude (V)
   parameter real p = 2.0 from (0:inf);      // sharpness of the knee
+  parameter real pm1 = 0.0;                 // AM-PM, linear term (rad/V of small-signal output)
+  parameter real pm2 = 0.0;                 // AM-PM, quadratic term (rad/V^2)
 
   // DETECTOR
   parameter real band = 0.0;                // offset of the detector chain referred to the drive, dB in favour of hold A
   parameter real width = 1e-4;              // transition of the decision (dB)
 
-  real ci, cq, r, compression, a, b;
+  real mip, mim, mqp, mqm, tip, tim, tqp, tqm, gq;
+  real ci, cq, r, compression, u, phase, a, b;
   integer cip, cim, cqp, cqm, trim;
 
   analog function integer code4;
@@ -212,20 +282,29 @@ module lah_env(dip0, dip1, dip2, dip3, dim0, dim1, dim2, dim3,
     trim = (V(t0) > vth) + 2 * (V(t1) > vth) + 4 * (V(t2) > vth) + 8 * (V(t3) > vth) + 16 * (V(t4) > vth);
 
     // BASEBAND INPUT
-    // x = aIp(cI+) - aIm(cI-) + j g(trim) (aQp(cQ+) - aQm(cQ-))
-    ci = entry16(cip, aip0, aip1, aip2, aip3, aip4, aip5, aip6, aip7, aip8, aip9, aip10, aip11, aip12, aip13, aip14, aip15)
-       - entry16(cim, aim0, aim1, aim2, aim3, aim4, aim5, aim6, aim7, aim8, aim9, aim10, aim11, aim12, aim13, aim14, aim15);
-    cq = (entry32(trim, gt0, gt1, gt2, gt3, gt4, gt5, gt6, gt7, gt8, gt9, gt10, gt11, gt12, gt13, gt14, gt15, gt16, gt17, gt18, gt19, gt20, gt21, gt22, gt23, gt24, gt25, gt26, gt27, gt28, gt29, gt30, gt31)
-          + gth * (V(half) > vth))
-       * (entry16(cqp, aqp0, aqp1, aqp2, aqp3, aqp4, aqp5, aqp6, aqp7, aqp8, aqp9, aqp10, aqp11, aqp12, aqp13, aqp14, aqp15)
-          - entry16(cqm, aqm0, aqm1, aqm2, aqm3, aqm4, aqm5, aqm6, aqm7, aqm8, aqm9, aqm10, aqm11, aqm12, aqm13, aqm14, aqm15));
+    // x = aIp(cI+) e^(j pIp) - aIm(cI-) e^(j pIm) + j g(trim) (aQp(cQ+) e^(j pQp) - aQm(cQ-) e^(j pQm))
+    mip = entry16(cip, aip0, aip1, aip2, aip3, aip4, aip5, aip6, aip7, aip8, aip9, aip10, aip11, aip12, aip13, aip14, aip15);
+    mim = entry16(cim, aim0, aim1, aim2, aim3, aim4, aim5, aim6, aim7, aim8, aim9, aim10, aim11, aim12, aim13, aim14, aim15);
+    mqp = entry16(cqp, aqp0, aqp1, aqp2, aqp3, aqp4, aqp5, aqp6, aqp7, aqp8, aqp9, aqp10, aqp11, aqp12, aqp13, aqp14, aqp15);
+    mqm = entry16(cqm, aqm0, aqm1, aqm2, aqm3, aqm4, aqm5, aqm6, aqm7, aqm8, aqm9, aqm10, aqm11, aqm12, aqm13, aqm14, aqm15);
+    tip = entry16(cip, pip0, pip1, pip2, pip3, pip4, pip5, pip6, pip7, pip8, pip9, pip10, pip11, pip12, pip13, pip14, pip15);
+    tim = entry16(cim, pim0, pim1, pim2, pim3, pim4, pim5, pim6, pim7, pim8, pim9, pim10, pim11, pim12, pim13, pim14, pim15);
+    tqp = entry16(cqp, pqp0, pqp1, pqp2, pqp3, pqp4, pqp5, pqp6, pqp7, pqp8, pqp9, pqp10, pqp11, pqp12, pqp13, pqp14, pqp15);
+    tqm = entry16(cqm, pqm0, pqm1, pqm2, pqm3, pqm4, pqm5, pqm6, pqm7, pqm8, pqm9, pqm10, pqm11, pqm12, pqm13, pqm14, pqm15);
+    gq = entry32(trim, gt0, gt1, gt2, gt3, gt4, gt5, gt6, gt7, gt8, gt9, gt10, gt11, gt12, gt13, gt14, gt15, gt16, gt17, gt18, gt19, gt20, gt21, gt22, gt23, gt24, gt25, gt26, gt27, gt28, gt29, gt30, gt31)
+       + gth * (V(half) > vth);
+    ci = mip * cos(tip) - mim * cos(tim) - gq * (mqp * sin(tqp) - mqm * sin(tqm));
+    cq = mip * sin(tip) - mim * sin(tim) + gq * (mqp * cos(tqp) - mqm * cos(tqm));
 
-    // COMPRESSION
-    // y = G(|x|) x/|x| with G(r) = g r / (1 + (g r/Asat)^(2p))^(1/2p)
+    // COMPRESSION AND AM-PM
+    // y = G(|x|) exp(j Phi(|x|)) x/|x| with G(r) = g r / (1 + (g r/Asat)^(2p))^(1/2p)
+    // and Phi(r) = pm1 u + pm2 u^2, u = g r
     r = sqrt(ci * ci + cq * cq);
     compression = pow(1.0 + pow(gain * r / asat, 2.0 * p), -1.0 / (2.0 * p));
-    V(yi) <+ gain * compression * ci;
-    V(yq) <+ gain * compression * cq;
+    u = gain * r;
+    phase = pm1 * u + pm2 * u * u;
+    V(yi) <+ gain * compression * (ci * cos(phase) - cq * sin(phase));
+    V(yq) <+ gain * compression * (ci * sin(phase) + cq * cos(phase));
     V(env) <+ gain * compression * r;
 
     // DETECTOR DECISION

@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] mc.tcl]
 
 namespace eval model {
     namespace export sweep_currents trim_table compress fit_compression \
-        model_card dbm read_band
+        am_pm fit_am_pm load_points envelope model_card dbm read_band \
+        qam_levels reset_table search_table format_table read_table
 }
 
 proc model::CheckNumber {name value} {
@@ -191,11 +192,156 @@ proc model::fit_compression {points} {
         p [expr {exp($log_p)}] rms_db $rms]
 }
 
+# AM-PM
+
+# Phi(r) = c1 u + c2 u^2 with u = g r, the small-signal output amplitude, in radians
+proc model::am_pm {gain c1 c2 r} {
+    set u [expr {$gain * $r}]
+    return [expr {$c1 * $u + $c2 * $u * $u}]
+}
+
+# Amplitude and phase of v(rf) in each window {start end} of a wrdata file (time v(rf)),
+# over its last cycles LO periods. The phase is in radians, referred to t = 0.
+proc model::load_points {path flo cycles windows} {
+    set data [lahmeas::read_wrdata $path {time v(rf)}]
+    set points {}
+    foreach point [lahmeas::demodulate [lahmeas::column $data time] [lahmeas::column $data v(rf)] \
+            $flo $cycles $windows] {
+        lassign $point re im
+        lappend points [list [expr {hypot($re, $im)}] [expr {atan2($im, $re)}]]
+    }
+    return $points
+}
+
+# Least-squares fit of phase = phase0 + Phi(r) to points {r phase}, the phase in radians
+# and taken as the output's phase less the input's. phase0, the small-signal phase, is
+# where the fit meets r = 0. Returns a dict with phase0, c1, c2 and rms_deg.
+proc model::fit_am_pm {points gain} {
+    variable ::lahmeas::pi
+    CheckNumber "gain" $gain
+    if {[llength $points] < 4} {
+        error "the AM-PM fit has three parameters and needs at least four points, got [llength $points]"
+    }
+
+    # normal equations of {1 u u^2}
+    set first {}
+    set rows {}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "an AM-PM point is {r phase}, got {$point}"
+        }
+        lassign $point r phase
+        CheckNumber "drive r" $r
+        CheckNumber "phase" $phase
+        if {$r <= 0} {
+            error "an AM-PM point needs a positive drive, got {$point}"
+        }
+        # every phase is taken within half a turn of the first, to avoid a wrap between points
+        if {$first eq ""} {
+            set first $phase
+        }
+        set phase [expr {$phase - 2.0 * $pi * round(($phase - $first) / (2.0 * $pi))}]
+        set u [expr {$gain * $r}]
+        lappend rows [list 1.0 $u [expr {$u * $u}] $phase]
+    }
+    for {set j 0} {$j < 3} {incr j} {
+        for {set k 0} {$k < 4} {incr k} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $j] * [lindex $row $k]}]
+            }
+            set normal($j,$k) $sum
+        }
+    }
+
+    # Gauss-Jordan with partial pivoting
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set j [expr {$column + 1}]} {$j < 3} {incr j} {
+            if {abs($normal($j,$column)) > abs($normal($pivot,$column))} {
+                set pivot $j
+            }
+        }
+        if {abs($normal($pivot,$column)) < 1e-12 * abs($normal(0,0))} {
+            error "the AM-PM points do not span enough drive to fit"
+        }
+        for {set k 0} {$k < 4} {incr k} {
+            set swap $normal($column,$k)
+            set normal($column,$k) $normal($pivot,$k)
+            set normal($pivot,$k) $swap
+        }
+        for {set j 0} {$j < 3} {incr j} {
+            if {$j == $column} {
+                continue
+            }
+            set factor [expr {$normal($j,$column) / $normal($column,$column)}]
+            for {set k $column} {$k < 4} {incr k} {
+                set normal($j,$k) [expr {$normal($j,$k) - $factor * $normal($column,$k)}]
+            }
+        }
+    }
+    set solution [lmap j {0 1 2} {expr {$normal($j,3) / $normal($j,$j)}}]
+    lassign $solution phase0 c1 c2
+
+    set sum 0.0
+    foreach row $rows {
+        lassign $row one u u2 phase
+        set error [expr {$phase - $phase0 - $c1 * $u - $c2 * $u2}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    set rms [expr {sqrt($sum / [llength $rows]) * 180.0 / $pi}]
+    return [dict create phase0 $phase0 c1 $c1 c2 $c2 rms_deg $rms]
+}
+
+# ENVELOPE
+
+# The model's output {yi yq} for an input current {ci cq}, as lah_env computes it. fit holds
+# gain, asat, p, c1 and c2.
+proc model::envelope {fit ci cq} {
+    dict with fit {}
+    set r [expr {hypot($ci, $cq)}]
+    if {$r == 0} {
+        return {0.0 0.0}
+    }
+    set scale [expr {[compress $gain $asat $p $r] / $r}]
+    set phase [am_pm $gain $c1 $c2 $r]
+    set c [expr {cos($phase)}]
+    set s [expr {sin($phase)}]
+    return [list [expr {$scale * ($ci * $c - $cq * $s)}] [expr {$scale * ($ci * $s + $cq * $c)}]]
+}
+
+# Input current {ci cq} of a signed code pair, the Q axis through the trim gain gq. The
+# tables dict holds the amplitudes ip im qp qm and, where known, each DAC's phase against
+# its own axis in pip pim pqp pqm (radians, zero where absent).
+proc model::code_current {tables gq i q} {
+    foreach value [list $i $q] {
+        if {![string is integer -strict $value] || abs($value) > 15} {
+            error "a code is a signed magnitude of at most 15, got $value"
+        }
+    }
+    set re 0.0
+    set im 0.0
+    foreach dac {ip im qp qm} code [list $i [expr {-$i}] $q [expr {-$q}]] axis {0 2 1 3} scale [list 1.0 1.0 $gq $gq] {
+        if {$code <= 0} {
+            continue
+        }
+        set amplitude [expr {$scale * [lindex [dict get $tables $dac] $code]}]
+        set phase [expr {$axis * acos(-1.0) / 2.0}]
+        if {[dict exists $tables p$dac]} {
+            set phase [expr {$phase + [lindex [dict get $tables p$dac] $code]}]
+        }
+        set re [expr {$re + $amplitude * cos($phase)}]
+        set im [expr {$im + $amplitude * sin($phase)}]
+    }
+    return [list $re $im]
+}
+
 # MODEL CARD
 
-# A .model line for lah_env from the four code tables (dict ip im qp qm), the
-# trim table of trim_table and the compression and band figures.
-proc model::model_card {name tables trim gain asat p band} {
+# A .model line for lah_env from the four code tables (dict ip im qp qm, and the phase
+# tables pip pim pqp pqm where known), the trim table of trim_table and the compression,
+# band and AM-PM figures.
+proc model::model_card {name tables trim gain asat p band {c1 0.0} {c2 0.0}} {
     set words [list .model $name lah_env]
     foreach dac {ip im qp qm} {
         if {![dict exists $tables $dac] || [llength [dict get $tables $dac]] != 16} {
@@ -208,13 +354,25 @@ proc model::model_card {name tables trim gain asat p band} {
             incr code
         }
     }
+    foreach dac {ip im qp qm} {
+        set phases [expr {[dict exists $tables p$dac] ? [dict get $tables p$dac] : [lrepeat 16 0.0]}]
+        if {[llength $phases] != 16} {
+            error "the $dac phase table is not 16 entries long"
+        }
+        set code 0
+        foreach entry $phases {
+            CheckNumber "p$dac$code" $entry
+            lappend words [format "p%s%d=%.6f" $dac $code $entry]
+            incr code
+        }
+    }
     set code 0
     foreach gain_entry [dict get $trim gains] {
         lappend words [format "gt%d=%.7f" $code $gain_entry]
         incr code
     }
     lappend words [format "gth=%.7f" [dict get $trim half]]
-    foreach {key value} [list gain $gain asat $asat p $p band $band] {
+    foreach {key value} [list gain $gain asat $asat p $p band $band pm1 $c1 pm2 $c2] {
         CheckNumber $key $value
         lappend words [format "%s=%.6g" $key $value]
     }
@@ -335,6 +493,205 @@ proc model::map_trim {trim rf_low rf_high} {
     }
     return [dict create gains [lrange $mapped 0 31] half [expr {[lindex $mapped 32] - 1.0}] \
         bend $b scale $a]
+}
+
+# 16-QAM TABLE
+# The entry is 8 si + 4 li + 2 sq + lq (sign 1 negative, level 1 outer), as lah_ctrl indexes
+# its table, and holds the signed codes sent on I and Q.
+
+# Ideal point {I Q} of each entry, levels +-1 and +-3
+proc model::qam_levels {} {
+    set points {}
+    for {set entry 0} {$entry < 16} {incr entry} {
+        set i [expr {($entry & 8 ? -1 : 1) * ($entry & 4 ? 3 : 1)}]
+        set q [expr {($entry & 2 ? -1 : 1) * ($entry & 1 ? 3 : 1)}]
+        lappend points [list $i $q]
+    }
+    return $points
+}
+
+# The mapping that reset loads: levels 1 and 3 as codes 5 and 15
+proc model::reset_table {} {
+    return [lmap point [qam_levels] {lmap level $point {expr {5 * $level}}}]
+}
+
+proc model::Outputs {fit tables gq table} {
+    return [lmap pair $table {envelope $fit {*}[code_current $tables $gq {*}$pair]}]
+}
+
+# Mean output power in dBm into 50 ohm of points {yi yq} in volts
+proc model::mean_dbm {points} {
+    set sum 0.0
+    foreach point $points {
+        lassign $point yi yq
+        set sum [expr {$sum + $yi * $yi + $yq * $yq}]
+    }
+    return [dbm [expr {sqrt($sum / [llength $points])}]]
+}
+
+# Table of signed codes whose model outputs come closest to the 16-QAM points with a unit
+# level of amplitude volts, by lahmeas::evm_percent. Each entry first takes the code pair
+# nearest its target, the target's rotation following the points chosen, and then every
+# entry in turn moves by up to two codes on either axis while that lowers the EVM. Returns a dict
+# with table, evm_pct and pout_dbm.
+proc model::search_table {fit tables gq amplitude} {
+    CheckNumber "amplitude" $amplitude
+    if {$amplitude <= 0} {
+        error "the unit level must be a positive amplitude, got $amplitude"
+    }
+    set sent [qam_levels]
+
+    # every code pair
+    set pairs {}
+    set outputs {}
+    for {set i -15} {$i <= 15} {incr i} {
+        for {set q -15} {$q <= 15} {incr q} {
+            lappend pairs [list $i $q]
+            lappend outputs [envelope $fit {*}[code_current $tables $gq $i $q]]
+        }
+    }
+
+    # nearest pair to each target
+    set rotation 0.0
+    set table {}
+    for {set pass 0} {$pass < 10} {incr pass} {
+        set c [expr {$amplitude * cos($rotation)}]
+        set s [expr {$amplitude * sin($rotation)}]
+        set chosen {}
+        foreach point $sent {
+            lassign $point i q
+            set target_i [expr {$c * $i - $s * $q}]
+            set target_q [expr {$s * $i + $c * $q}]
+            set best 0
+            set best_distance Inf
+            set index 0
+            foreach output $outputs {
+                set distance [expr {([lindex $output 0] - $target_i) ** 2 + ([lindex $output 1] - $target_q) ** 2}]
+                if {$distance < $best_distance} {
+                    set best_distance $distance
+                    set best $index
+                }
+                incr index
+            }
+            lappend chosen [lindex $pairs $best]
+        }
+        if {$chosen eq $table} {
+            break
+        }
+        set table $chosen
+        set cross_re 0.0
+        set cross_im 0.0
+        foreach output [Outputs $fit $tables $gq $table] point $sent {
+            lassign $output yi yq
+            lassign $point i q
+            set cross_re [expr {$cross_re + $yi * $i + $yq * $q}]
+            set cross_im [expr {$cross_im + $yq * $i - $yi * $q}]
+        }
+        set rotation [expr {atan2($cross_im, $cross_re)}]
+    }
+
+    # moves of up to two codes
+    set moves {}
+    foreach di {-2 -1 0 1 2} {
+        foreach dq {-2 -1 0 1 2} {
+            if {$di != 0 || $dq != 0} {
+                lappend moves $di $dq
+            }
+        }
+    }
+    set points [Outputs $fit $tables $gq $table]
+    set evm [lahmeas::evm_percent $points $sent]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        for {set entry 0} {$entry < 16} {incr entry} {
+            lassign [lindex $table $entry] i q
+            foreach {di dq} $moves {
+                set ni [expr {$i + $di}]
+                set nq [expr {$q + $dq}]
+                if {abs($ni) > 15 || abs($nq) > 15} {
+                    continue
+                }
+                set trial $points
+                lset trial $entry [envelope $fit {*}[code_current $tables $gq $ni $nq]]
+                set trial_evm [lahmeas::evm_percent $trial $sent]
+                if {$trial_evm < $evm - 1e-12} {
+                    set evm $trial_evm
+                    set points $trial
+                    lset table $entry [list $ni $nq]
+                    set i $ni
+                    set q $nq
+                    set moved 1
+                }
+            }
+        }
+    }
+    return [dict create table $table evm_pct $evm pout_dbm [mean_dbm $points]]
+}
+
+# Text of a table file: the header, then one line an entry
+proc model::format_table {table corner} {
+    if {[llength $table] != 16} {
+        error "a 16-QAM table has 16 entries, got [llength $table]"
+    }
+    set lines [list "# 16-QAM predistortion table found by the qam_table bench at corner $corner (generated by make qam-table)" \
+        "# entry  i_code  q_code"]
+    set entry 0
+    foreach pair $table {
+        lappend lines [format "%d  %d  %d" $entry {*}$pair]
+        incr entry
+    }
+    return "[join $lines \n]\n"
+}
+
+# Reads a table file: lines of entry, I code and Q code, every entry 0 to 15 exactly
+# once, codes signed of at most 15; lines starting with # are comments.
+proc model::read_table {path} {
+    if {![file readable $path]} {
+        error "table file $path is missing or unreadable"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set codes [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "$path line $line_number has [llength $fields] fields, expected entry, I code and Q code"
+        }
+        foreach field $fields {
+            if {![regexp {^[-+]?[0-9]+$} $field]} {
+                error "$path line $line_number: $field is not a whole number"
+            }
+        }
+        lassign [lmap field $fields {scan $field %d}] entry i q
+        if {$entry < 0 || $entry > 15} {
+            error "$path line $line_number: entry $entry is outside 0 to 15"
+        }
+        if {[dict exists $codes $entry]} {
+            error "$path line $line_number repeats entry $entry"
+        }
+        foreach code [list $i $q] {
+            if {abs($code) > 15} {
+                error "$path line $line_number: code $code is outside -15 to 15"
+            }
+        }
+        dict set codes $entry [list $i $q]
+    }
+    set table {}
+    for {set entry 0} {$entry < 16} {incr entry} {
+        if {![dict exists $codes $entry]} {
+            error "$path has no entry $entry"
+        }
+        lappend table [dict get $codes $entry]
+    }
+    return $table
 }
 
 # CAL RECORDS

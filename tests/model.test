@@ -123,6 +123,161 @@ test fit-3 {a negative output fails} -body {
     model::fit_compression {{1e-3 0.1} {2e-3 -0.2} {3e-3 0.3}}
 } -returnCodes error -match glob -result {*positive drive and output*}
 
+# AM-PM
+
+# points {r phase} of a known AM-PM on a small-signal phase of 2 rad
+proc am_pm_points {gain c1 c2 {phase0 2.0}} {
+    set points {}
+    foreach r {4e-3 8e-3 1.1e-2 1.3e-2} {
+        lappend points [list $r [expr {$phase0 + [model::am_pm $gain $c1 $c2 $r]}]]
+    }
+    return $points
+}
+
+test am_pm-1 {linear and quadratic terms in the small-signal output} -body {
+    model::am_pm 80.0 0.1 -0.05 1e-2
+} -match close -result {{0.048 1e-12}}
+
+test am_pm_fit-1 {a known AM-PM is found again} -body {
+    set fit [model::fit_am_pm [am_pm_points 80.0 0.12 -0.09] 80.0]
+    dict with fit {}
+    list $phase0 $c1 $c2 $rms_deg
+} -match close -result {{2.0 1e-9} {0.12 1e-9} {-0.09 1e-9} {0.0 1e-6}}
+
+test am_pm_fit-2 {the opposite AM-PM keeps its signs} -body {
+    set fit [model::fit_am_pm [am_pm_points 80.0 -0.12 0.09] 80.0]
+    list [dict get $fit c1] [dict get $fit c2]
+} -match close -result {{-0.12 1e-9} {0.09 1e-9}}
+
+test am_pm_fit-3 {a point wrapped by a whole turn fits as the others} -body {
+    set points [am_pm_points 80.0 0.12 -0.09 3.1]
+    lset points 3 1 [expr {[lindex $points 3 1] - 2.0 * acos(-1.0)}]
+    set fit [model::fit_am_pm $points 80.0]
+    list [dict get $fit c2] [dict get $fit phase0]
+} -match close -result {{-0.09 1e-9} {3.1 1e-9}}
+
+test am_pm_fit-4 {the residual is the rms of the points about the fit, in degrees} -body {
+    set points [am_pm_points 80.0 0.12 -0.09]
+    lset points 0 1 [expr {[lindex $points 0 1] + 0.01}]
+    set fit [model::fit_am_pm $points 80.0]
+    set sum 0.0
+    foreach point $points {
+        lassign $point r phase
+        set error [expr {$phase - [dict get $fit phase0] - [model::am_pm 80.0 [dict get $fit c1] [dict get $fit c2] $r]}]
+        set sum [expr {$sum + $error * $error}]
+    }
+    set rms [expr {sqrt($sum / 4.0) * 180.0 / acos(-1.0)}]
+    list [expr {[dict get $fit rms_deg] - $rms}] [expr {$rms > 0.01}]
+} -match close -result {{0.0 1e-9} {1 0}}
+
+test am_pm_fit-5 {three points are too few} -body {
+    model::fit_am_pm [lrange [am_pm_points 80.0 0.12 -0.09] 0 2] 80.0
+} -returnCodes error -match glob -result {*at least four points*}
+
+test am_pm_fit-6 {a phase that is not a number fails} -body {
+    set points [am_pm_points 80.0 0.12 -0.09]
+    lset points 2 1 nan
+    model::fit_am_pm $points 80.0
+} -returnCodes error -match glob -result {*phase is not a number*}
+
+# two steps of v(rf) at 915 MHz: 0.8 V at 0.3 rad to 10 ns, then 1.5 V at 0.5 rad
+test load-1 {amplitude and phase of each step} -body {
+    set points [model::load_points [file join $cases model_load_steps.txt] 915e6 7 {{1e-9 9.7e-9} {11e-9 19.7e-9}}]
+    concat {*}$points
+} -match close -result {{0.8 1e-3} {0.3 1e-3} {1.5 2e-3} {0.5 1e-3}}
+
+test load-2 {a garbled sample fails} -body {
+    model::load_points [file join $cases model_load_garbled.txt] 915e6 7 {{1e-9 9.7e-9} {11e-9 19.7e-9}}
+} -returnCodes error -match glob -result {*line 701 is not numeric}
+
+test load-3 {a file without v(rf) fails} -body {
+    model::load_points [file join $cases model_sweep.txt] 915e6 7 {{1e-9 9.7e-9}}
+} -returnCodes error -match glob -result {*no column time*}
+
+# ENVELOPE
+
+test envelope-1 {linear below the knee and turned by the AM-PM} -body {
+    set fit [dict create gain 10.0 asat 1e30 p 1.0 c1 50.0 c2 0.0]
+    model::envelope $fit 1e-3 0.0
+} -match close -result [list [list [expr {1e-2 * cos(0.5)}] 1e-12] [list [expr {1e-2 * sin(0.5)}] 1e-12]]
+
+test envelope-2 {compression scales both axes alike} -body {
+    set fit [dict create gain 100.0 asat 1.0 p 1.0 c1 0.0 c2 0.0]
+    model::envelope $fit 6e-3 8e-3
+} -match close -result [list [list [expr {0.6 / sqrt(2.0)}] 1e-12] [list [expr {0.8 / sqrt(2.0)}] 1e-12]]
+
+test code-1 {negative codes take the minus tables, Q the trim gain} -body {
+    set tables [dict create ip [lrepeat 16 1.0] im [lrepeat 16 2.0] qp [lrepeat 16 3.0] qm [lrepeat 16 4.0]]
+    concat [model::code_current $tables 1.1 5 -5] [model::code_current $tables 1.1 -5 5]
+} -match close -result {{1.0 1e-12} {-4.4 1e-12} {-2.0 1e-12} {3.3 1e-12}}
+
+test code-2 {a code of 16 fails} -body {
+    model::code_current [dict create ip [lrepeat 16 1.0]] 1.0 16 0
+} -returnCodes error -match glob -result {*at most 15*}
+
+# 16-QAM TABLE
+
+proc uniform_tables {} {
+    set tables {}
+    foreach dac {ip im qp qm} {
+        dict set tables $dac [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$code * 5e-4}}]
+    }
+    return $tables
+}
+
+test levels-1 {entry 8 si + 4 li + 2 sq + lq, sign 1 negative and level 1 outer} -body {
+    list [lindex [model::qam_levels] 0] [lindex [model::qam_levels] 6] [lindex [model::reset_table] 9] \
+        [lindex [model::reset_table] 15]
+} -result {{1 1} {3 -1} {-5 15} {-15 -15}}
+
+test search-1 {a linear model with uniform DACs keeps the reset table at code 5 a level} -body {
+    set fit [dict create gain 100.0 asat 1e30 p 1.0 c1 0.0 c2 0.0]
+    set search [model::search_table $fit [uniform_tables] 1.0 0.25]
+    list [expr {[dict get $search table] eq [model::reset_table]}] [dict get $search evm_pct] \
+        [dict get $search pout_dbm]
+} -match close -result [list {1 0} {0.0 1e-6} [list [expr {10.0 * log10(0.25 ** 2 * 10.0 / 100.0 / 1e-3)}] 1e-9]]
+
+test search-2 {a Q gain of 0.8 is made up by the Q codes} -body {
+    set fit [dict create gain 100.0 asat 1e30 p 1.0 c1 0.0 c2 0.0]
+    set search [model::search_table $fit [uniform_tables] 0.8 0.2]
+    lindex [dict get $search table] 5
+} -result {12 15}
+
+test search-3 {the table lowers the EVM that compression and AM-PM leave in the reset table} -body {
+    set fit [dict create gain 100.0 asat 1.0 p 1.0 c1 0.0 c2 0.3]
+    set tables [uniform_tables]
+    set reset [lahmeas::evm_percent [model::Outputs $fit $tables 1.0 [model::reset_table]] [model::qam_levels]]
+    set search [model::search_table $fit $tables 1.0 0.15]
+    list [expr {$reset > 5.0}] [expr {[dict get $search evm_pct] < 0.5 * $reset}]
+} -result {1 1}
+
+test table-1 {a table written is read back} -body {
+    set path [makeFile [model::format_table [model::reset_table] ss_cold] qam_table_written.txt]
+    set first [lindex [split [viewFile $path] \n] 0]
+    list [expr {[model::read_table $path] eq [model::reset_table]}] $first
+} -result {1 {# 16-QAM predistortion table found by the qam_table bench at corner ss_cold (generated by make qam-table)}}
+
+test table-2 {a table file with a comment line and signed codes} -body {
+    set table [model::read_table [file join $cases qam_table_good.txt]]
+    list [lindex $table 0] [lindex $table 13]
+} -result {{4 5} {-14 15}}
+
+test table-3 {a missing entry fails} -body {
+    model::read_table [file join $cases qam_table_short.txt]
+} -returnCodes error -match glob -result {*has no entry 9}
+
+test table-4 {a garbled code fails} -body {
+    model::read_table [file join $cases qam_table_garbled.txt]
+} -returnCodes error -match glob -result {*line 14: 5, is not a whole number}
+
+test table-5 {a code of 16 fails} -body {
+    model::read_table [file join $cases qam_table_range.txt]
+} -returnCodes error -match glob -result {*code 16 is outside -15 to 15}
+
+test table-6 {a missing file fails} -body {
+    model::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {*missing or unreadable}
+
 # MODEL CARD
 
 test card-1 {every table entry, trim gain and figure is named} -body {
