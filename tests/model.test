@@ -211,6 +211,13 @@ test code-1 {negative codes take the minus tables, Q the trim gain} -body {
     concat [model::code_current $tables 1.1 5 -5] [model::code_current $tables 1.1 -5 5]
 } -match close -result {{1.0 1e-12} {-4.4 1e-12} {-2.0 1e-12} {3.3 1e-12}}
 
+test code-3 {each DAC turns by its own phase about its own axis} -body {
+    set tables [dict create ip [lrepeat 16 1.0] im [lrepeat 16 1.0] qp [lrepeat 16 1.0] qm [lrepeat 16 1.0] \
+        pip [lrepeat 16 0.1] pqm [lrepeat 16 0.1]]
+    concat [model::code_current $tables 2.0 5 0] [model::code_current $tables 2.0 0 -5]
+} -match close -result [list [list [expr {cos(0.1)}] 1e-12] [list [expr {sin(0.1)}] 1e-12] \
+    [list [expr {2.0 * sin(0.1)}] 1e-12] [list [expr {-2.0 * cos(0.1)}] 1e-12]]
+
 test code-2 {a code of 16 fails} -body {
     model::code_current [dict create ip [lrepeat 16 1.0]] 1.0 16 0
 } -returnCodes error -match glob -result {*at most 15*}
@@ -289,6 +296,18 @@ test card-1 {every table entry, trim gain and figure is named} -body {
     set card [model::model_card lah_env_fit $tables $trim 90.0 1.5 2.0 0.012]
     list [regexp -all {\maqm15=1\.000000e-03} $card] [regexp -all {\mgt31=1\.0000000} $card] \
         [regexp -all {\mband=0\.012\M} $card] [string match ".model lah_env_fit lah_env *" $card]
+} -result {1 1 1 1}
+
+test card-3 {phase tables and AM-PM terms are named, and zero where there are none} -body {
+    set tables {}
+    foreach dac {ip im qp qm} {
+        dict set tables $dac [lrepeat 16 1e-3]
+    }
+    dict set tables pqm [lrepeat 16 -0.02]
+    set card [model::model_card lah_env_fit $tables [dict create gains [lrepeat 32 1.0] half 0.006] \
+        90.0 1.5 2.0 0.0 0.08 -0.1]
+    list [regexp -all {\mpqm7=-0\.020000\M} $card] [regexp -all {\mpip15=0\.000000\M} $card] \
+        [regexp -all {\mpm1=0\.08\M} $card] [regexp -all {\mpm2=-0\.1\M} $card]
 } -result {1 1 1 1}
 
 test card-2 {a short table fails} -body {
