@@ -407,7 +407,7 @@ switch $mode {
             set reach [expr {hypot($yi, $yq) / (3.0 * sqrt(2.0))}]
             set sweep {}
             set previous {}
-            for {set step 0} {$step <= 90} {incr step} {
+            for {set step 0} {$step <= 120} {incr step} {
                 set fraction [expr {0.60 + 0.005 * $step}]
                 set search [model::search_table $model $model_tables $gq [expr {$fraction * $reach}]]
                 dict set search fraction $fraction

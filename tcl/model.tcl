@@ -519,6 +519,29 @@ proc model::Outputs {fit tables gq table} {
     return [lmap pair $table {envelope $fit {*}[code_current $tables $gq {*}$pair]}]
 }
 
+proc model::Codes {} {
+    set codes {}
+    for {set code -15} {$code <= 15} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+# The code from -15 to 15 whose value in a list of 31 lies nearest the target
+proc model::Nearest {values target} {
+    set best 0
+    set best_distance Inf
+    set code -15
+    foreach value $values {
+        if {abs($value - $target) < $best_distance} {
+            set best_distance [expr {abs($value - $target)}]
+            set best $code
+        }
+        incr code
+    }
+    return $best
+}
+
 # Mean output power in dBm into 50 ohm of points {yi yq} in volts
 proc model::mean_dbm {points} {
     set sum 0.0
@@ -531,9 +554,9 @@ proc model::mean_dbm {points} {
 
 # Table of signed codes whose model outputs come closest to the 16-QAM points with a unit
 # level of amplitude volts, by lahmeas::evm_percent. Each entry first takes the code pair
-# nearest its target, the target's rotation following the points chosen, and then every
-# entry in turn moves by up to two codes on either axis while that lowers the EVM. Returns a dict
-# with table, evm_pct and pout_dbm.
+# nearest its target, with the targets turned by -8 to 8 degrees in steps of 1 and the
+# turn of lowest EVM kept, and then every entry in turn moves by up to two codes on either
+# axis while that lowers the EVM. Returns a dict with table, evm_pct and pout_dbm.
 proc model::search_table {fit tables gq amplitude} {
     CheckNumber "amplitude" $amplitude
     if {$amplitude <= 0} {
@@ -541,53 +564,53 @@ proc model::search_table {fit tables gq amplitude} {
     }
     set sent [qam_levels]
 
-    # every code pair
-    set pairs {}
+    # every code pair, at index 31 (i + 15) + q + 15
     set outputs {}
     for {set i -15} {$i <= 15} {incr i} {
         for {set q -15} {$q <= 15} {incr q} {
-            lappend pairs [list $i $q]
             lappend outputs [envelope $fit {*}[code_current $tables $gq $i $q]]
         }
     }
+    set axis_i [lmap i [Codes] {lindex $outputs [expr {31 * ($i + 15) + 15}] 0}]
+    set axis_q [lmap q [Codes] {lindex $outputs [expr {15 * 31 + $q + 15}] 1}]
 
-    # nearest pair to each target
-    set rotation 0.0
+    # nearest pairs at each rotation
+    # Each target looks within four codes of the code that reaches it on its axis alone,
+    # which holds the pairs that compression and AM-PM move it to.
+    set degree [expr {acos(-1.0) / 180.0}]
     set table {}
-    for {set pass 0} {$pass < 10} {incr pass} {
-        set c [expr {$amplitude * cos($rotation)}]
-        set s [expr {$amplitude * sin($rotation)}]
+    set evm Inf
+    for {set step -8} {$step <= 8} {incr step} {
+        set c [expr {$amplitude * cos($step * $degree)}]
+        set s [expr {$amplitude * sin($step * $degree)}]
         set chosen {}
+        set points {}
         foreach point $sent {
             lassign $point i q
             set target_i [expr {$c * $i - $s * $q}]
             set target_q [expr {$s * $i + $c * $q}]
-            set best 0
+            set guess_i [Nearest $axis_i $target_i]
+            set guess_q [Nearest $axis_q $target_q]
+            set best {}
             set best_distance Inf
-            set index 0
-            foreach output $outputs {
-                set distance [expr {([lindex $output 0] - $target_i) ** 2 + ([lindex $output 1] - $target_q) ** 2}]
-                if {$distance < $best_distance} {
-                    set best_distance $distance
-                    set best $index
+            for {set ni [expr {max(-15, $guess_i - 4)}]} {$ni <= min(15, $guess_i + 4)} {incr ni} {
+                for {set nq [expr {max(-15, $guess_q - 4)}]} {$nq <= min(15, $guess_q + 4)} {incr nq} {
+                    lassign [lindex $outputs [expr {31 * ($ni + 15) + $nq + 15}]] yi yq
+                    set distance [expr {($yi - $target_i) ** 2 + ($yq - $target_q) ** 2}]
+                    if {$distance < $best_distance} {
+                        set best_distance $distance
+                        set best [list $ni $nq]
+                    }
                 }
-                incr index
             }
-            lappend chosen [lindex $pairs $best]
+            lappend chosen $best
+            lappend points [lindex $outputs [expr {31 * ([lindex $best 0] + 15) + [lindex $best 1] + 15}]]
         }
-        if {$chosen eq $table} {
-            break
+        set trial_evm [lahmeas::evm_percent $points $sent]
+        if {$trial_evm < $evm} {
+            set evm $trial_evm
+            set table $chosen
         }
-        set table $chosen
-        set cross_re 0.0
-        set cross_im 0.0
-        foreach output [Outputs $fit $tables $gq $table] point $sent {
-            lassign $output yi yq
-            lassign $point i q
-            set cross_re [expr {$cross_re + $yi * $i + $yq * $q}]
-            set cross_im [expr {$cross_im + $yq * $i - $yi * $q}]
-        }
-        set rotation [expr {atan2($cross_im, $cross_re)}]
     }
 
     # moves of up to two codes
@@ -629,13 +652,17 @@ proc model::search_table {fit tables gq amplitude} {
     return [dict create table $table evm_pct $evm pout_dbm [mean_dbm $points]]
 }
 
-# Text of a table file: the header, then one line an entry
+# Text of a table file: the header, then one line an entry. make qam-table keeps the tt
+# table, so its header says so.
 proc model::format_table {table corner} {
     if {[llength $table] != 16} {
         error "a 16-QAM table has 16 entries, got [llength $table]"
     }
-    set lines [list "# 16-QAM predistortion table found by the qam_table bench at corner $corner (generated by make qam-table)" \
-        "# entry  i_code  q_code"]
+    set title "# 16-QAM predistortion table found by the qam_table bench at corner $corner"
+    if {$corner eq "tt"} {
+        append title " (generated by make qam-table)"
+    }
+    set lines [list $title "# entry  i_code  q_code"]
     set entry 0
     foreach pair $table {
         lappend lines [format "%d  %d  %d" $entry {*}$pair]
