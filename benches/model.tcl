@@ -173,9 +173,9 @@ proc compression_fit {tables measured} {
 }
 
 # AM-PM
-# The output's phase at each code less the phase of x there; x has I+ = Q+ at trim 16,
-# where the Q gain is 1. Returns the compression fit with c1 and c2 added, and the
-# transistors' phase at full code relative to the small-signal phase (phase_full).
+# The output's phase at each code less the phase of x there, with I+ = Q+ at trim 16, where
+# the Q gain is 1. Returns the compression fit with c1 and c2 added, and the transistors'
+# phase at full code against the small-signal phase (phase_full).
 
 proc input_phase {tables code} {
     lassign [model::code_current $tables 1.0 $code $code] ci cq
@@ -234,7 +234,7 @@ proc calibrate {more} {
     lappend events [list $time 1 0 0 0]
     spicerun::write_file [file join $folder model_cal.vec] [model::stimulus $events]
 
-    # the deck's 2.1 us holds 20 symbols after done; more run longer
+    # the deck's 2.1 us holds 20 symbols after done, and more run longer
     set changes {}
     if {$time > 2.05e-6} {
         set stop [expr {ceil(($time + 50e-9) / 100e-9) / 10.0}]

@@ -671,8 +671,9 @@ proc model::format_table {table corner} {
     return "[join $lines \n]\n"
 }
 
-# Reads a table file: lines of entry, I code and Q code, every entry 0 to 15 exactly
-# once, codes signed of at most 15; lines starting with # are comments.
+# Reads a table file of lines holding the entry, the I code and the Q code. Every entry from
+# 0 to 15 must appear once, with signed codes of at most 15. Lines starting with # are
+# comments.
 proc model::read_table {path} {
     if {![file readable $path]} {
         error "table file $path is missing or unreadable"

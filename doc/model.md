@@ -5,13 +5,18 @@ at 915 MHz, compiled by OpenVAF in `make model`. It holds no event, timer or del
 holds, the auto-zero and the comparator clock stay deck elements driven by lah_ctrl in
 d_cosim (`benches/model_cal.sp`).
 
-The baseband input is the RF current of the four DACs at their codes,
+The baseband input is the RF current of the four DACs at their codes, each a phasor turned
+by its own phase at that code,
 
-    x = aIp(cI+) - aIm(cI-) + j g(trim, half) (aQp(cQ+) - aQm(cQ-))
+    x = aIp(cI+) e^(j pIp) - aIm(cI-) e^(j pIm) + j g(trim, half) (aQp(cQ+) e^(j pQp) - aQm(cQ-) e^(j pQm))
 
-and the output into 50 ohm is y = G(|x|) x/|x| with
+and the output into 50 ohm is y = G(|x|) exp(j Phi(|x|)) x/|x| with
 
     G(r) = g r / (1 + (g r / Asat)^(2p))^(1/2p)
+    Phi(r) = c1 u + c2 u^2,  u = g r
+
+u is the output amplitude that the stack would give at small signal. env is G(|x|), so the
+phases touch neither the detector nor the calibration.
 
 The detector decides for hold A when 20 log10(A/B) + band > 0, where the band is the signed
 offset of the envelope detector, preamp and comparator referred to the drive.
@@ -19,8 +24,10 @@ offset of the envelope detector, preamp and comparator referred to the drive.
 | Parameter | Meaning | Taken from |
 |---|---|---|
 | aip0 to aqm15 | RF current of each DAC at each code (A) | model_rf: each code of each DAC alone, drains on the supply |
+| pip0 to pqm15 | phase of that current against the DAC's own axis (rad), the axes set by I+ at code 12 | model_rf |
 | gt0 to gt31, gth | gain of the Q reference at each trim code relative to 10000, and the step that the half cell adds | model_trim (DC) bent onto model_rf at trims 0 and 31 |
 | gain, asat, p | transimpedance, saturated amplitude and knee of the stack and board | model_load: I+ = Q+ at codes 4, 8, 11 and 13 into the board |
+| pm1, pm2 | AM-PM of the stack and board, c1 (rad/V) and c2 (rad/V^2) | model_load: phase at I+ = Q+ at codes 4, 8, 11 and 13 |
 | band | detector offset (dB of drive, positive for hold A) | the bisection of make mc, four halvings at 20 ps |
 | vth, vhigh | logic threshold and decision level | vdd_lo of the corner |
 
@@ -36,14 +43,20 @@ blocks as schematics). It runs these decks:
   and the fundamental is taken over the last 8 LO cycles. The LO coupling settles the current
   alike at every code, so ratios of codes hold to 0.3 % at 16 ns (a copy of model_rf run to
   24 ns at codes 4, 8, 12 and 15 of I+, once at ss_cold). Code 0 is 0, because the keep-alive currents of a sign pair cancel in the mixer.
+  The phase of each code is kept as well, each DAC against its own axis: the phase of I+ at
+  code 12, and that phase plus a quarter, a half and three quarters of a turn for Q+, I- and
+  Q-. The bench stops if Q+ at code 12 is not within 30 degrees of a quarter turn ahead of I+.
 - model_trim sweeps the trim at DC with Q+ at code 12, then the half cell at trim 16, then all
   DACs at code 0 at trims 0 and 31 for the idle current.
 - model_load steps I+ = Q+ through codes 4, 8, 11, 13 and 15 into the bench board, 35 ns a
-  code, and reads the output amplitude over 8 LO cycles at the end of each step.
+  code, and reads the output amplitude and phase over 8 LO cycles at the end of each step.
 
-g, Asat and p are fitted by least squares on log y to the four reduced codes. The full-code
-point (I+ = Q+ = 15) is then predicted by the model in `benches/model_full.sp` and compared
-with the fifth step of model_load, which is never fitted.
+g, Asat and p are fitted by least squares on log y to the four reduced codes, and c1 and c2
+to the phase of the same four steps (AM-PM below). The full-code point (I+ = Q+ = 15) is then
+predicted by the model in `benches/model_full.sp` and compared with the fifth step of
+model_load, which is never fitted, in power (dp_db, row model_agree) and in phase
+(phase_full_model_deg against phase_full_deg, both against the small-signal phase and
+without a limit).
 
 The stack current at DC, with the LO at rest, follows the trim less than the RF current does,
 because the DAC drains then sit lower. At tt and 2.4 V the DC span of the trim is 2.75 dB
@@ -56,8 +69,8 @@ every code. It has not been run on the present trim of 55 to 86 units.
 
 ## Calibration on the model
 
-The cal, trim_step and qam benches run the wake calibration on the model with lah_ctrl in
-d_cosim. The deck resets the logic, sends the four single-axis symbols at code 12 (I+, I-, Q+
+The cal, trim_step, qam and qam_table benches run the wake calibration on the model with
+lah_ctrl in d_cosim. The deck resets the logic, sends the four single-axis symbols at code 12 (I+, I-, Q+
 and Q-), wakes the logic, and after done sends the same four symbols, then any further
 symbols. The mismatch before and after is the worst of the four sign pairs of the model's
 output at code 12.
@@ -67,6 +80,105 @@ single DACs at code 12, where compression acts alike on the two levels. Their ta
 codes 0 and 12 only, which is all that the calibration drives. At ss_cold the fitted G has a
 local slope d ln G / d ln r of 0.94 at code 12 alone, so the linear model reads the mismatch
 in dB about 6 % larger than the corner's compression would. The row errs on the safe side.
+
+## AM-PM
+
+model_load demodulates each of its five steps, so the phase of the output comes with its
+amplitude. We take it against the phase of x at the same code, and the fit's value at r = 0
+(phase0) is the small-signal phase against which every phase below is given.
+
+x carries each DAC's phase at its code from model_rf, where the drains sit on the supply and
+nothing swings. The DAC current itself turns with the code, by 4.9 degrees between code 4
+and code 12 on I+ at tt, and much more at codes 1 and 2. Taken from the amplitude tables
+alone, x would hand that turn to Phi(|x|), and the curve then rises and falls over the
+codes, which no few-parameter AM-PM of |x| follows (doc/notes/model_dac_phase.md). With the
+phase tables in x, the rest falls smoothly from code 4 to full code, and Phi holds the stack
+and board alone.
+
+We fit
+
+    phase = phase0 + c1 u + c2 u^2,  u = g r
+
+to the four reduced codes by linear least squares, with g from the compression fit. The
+model is linear in its three parameters, so the fit has one solution and needs no start.
+It leaves 0.006 to 0.069 degrees rms and meets the unfitted full-code phase within 0.12 to
+0.62 degrees (Results). A Saleh-like phi_max u^2 / (1 + u^2), with u scaled by its own
+amplitude, has two parameters as well, but it starts flat and keeps one sign, so it cannot
+follow the slight lead that tt and ss_cold show at code 4 before the lag sets in. The
+parabola is not meant beyond full code, which no code reaches.
+
+The detector sees only env = G(|x|), so neither the phase tables nor Phi change the
+calibration, and a single DAC's amplitude is that of its table.
+
+## 16-QAM table
+
+lah_ctrl's 16-QAM table holds, for each symbol {I sign, I level, Q sign, Q level}, the signed
+code pair sent. The entry is 8 si + 4 li + 2 sq + lq, where a sign of 1 is negative and a
+level of 1 is the outer level, so entry 0 is (+1, +1) and entry 15 is (-3, -3). Reset loads
+levels 1 and 3 as codes 5 and 15. With the qam input low, lah_ctrl maps tx_i and tx_q
+class-B as before, so on the model an entry is applied by sending its code pair as the
+symbol in the calibration deck. The qam_table bench does this and does not use the qam
+wrapper (`rtl/lah_ctrl_qam_cosim.sv`).
+
+The bench fits the model at its corner (code and phase tables, trim, band, compression,
+AM-PM), runs the wake calibration to learn the trim and half cell reached, and searches the
+table on the model in Tcl (`model::search_table`, which computes exactly what lah_env does).
+For a unit level A, each entry first takes the code pair whose output lies nearest A times
+its ideal point, with all targets turned together by -8 to 8 degrees in steps of 1 and the
+turn of lowest EVM kept. Then every entry in turn moves by up to two codes on either axis
+while that lowers the EVM. The turn matters because AM-PM and the DAC phases move the
+points by a few degrees, and the integer grid does not look the same from every angle. EVM
+is `lahmeas::evm_percent` against the ideal points +-1 and +-3, after the common rotation
+and gain are removed, and symbol errors are counted by minimum distance.
+
+A is swept from 0.60 to 1.20 of the largest unit level that the corner points can reach,
+the output at I = Q = 15 over 3 sqrt(2), in steps of 0.005. Because the codes are integers,
+EVM does not grow smoothly with A. It jumps between tables, and a larger A can give a lower
+EVM. We take the highest mean output power among the levels whose EVM lies within 0.5 %
+of the lowest EVM of the sweep. Half a percent is small against the row of 2.5 %, and at tt
+it buys 1.5 dB of mean power. The sweep at tt, each line the level at which the search
+first returns a new table (the levels between repeat the table above them, and none appears
+above 1.02):
+
+| Level against the reach | EVM, % | Mean output power, dBm |
+|---|---|---|
+| 0.600 | 2.31 | 3.84 |
+| 0.605 | 2.92 | 4.23 |
+| 0.635 | 3.36 | 4.67 |
+| 0.640 | 3.25 | 4.91 |
+| 0.670 | 2.83 | 5.27 |
+| 0.675 | 2.49 | 5.45 |
+| 0.715 | 2.48 | 5.76 |
+| 0.730 | 2.41 | 5.93 |
+| 0.745 | 2.17 | 6.20 |
+| 0.785 | 2.54 | 6.46 |
+| 0.790 | 2.37 | 6.61 |
+| 0.810 | 1.21 | 7.02 |
+| 0.870 | 2.12 | 7.31 |
+| 0.880 | 2.30 | 7.47 |
+| 0.900 | 2.50 | 7.61 |
+| 0.905 | 2.42 | 7.75 |
+| 0.910 | 1.64 | 7.93 |
+| 0.945 | 1.64 | 8.14 |
+| 0.980 | 1.59 | 8.50 (taken) |
+| 1.020 | 2.42 | 8.72 |
+
+These are the lines of `make qam-table` on commit b4b3ac9 (tt, 2.7 V, trim 14 with the half
+cell), from the model fitted on the extracted core.
+
+The bench then runs the model in ngspice after the calibration with the 16 symbols through
+the reset table, through the table found, and through benches/qam_table_tt.txt, and prints
+EVM, symbol errors and mean output power into 50 ohm for each pass (evm_reset_pct,
+evm_table_pct, evm_tt_table_pct). It stops if the second calibration reaches another trim
+than the first. The table found is written to qam_table.txt in the run folder, one line an
+entry with the entry, the I code and the Q code, and lines starting with # are comments.
+`make qam-table` runs the bench at tt and copies that file to benches/qam_table_tt.txt.
+
+The quantisation floor is the same search and scale rule on the amplitude tables alone with
+the stack linear (no phase tables, no compression, no AM-PM), printed as
+evm_quantisation_pct. With DACs of exactly uniform steps the reset table would leave no
+error at all, so this floor is the DACs' own steps and the trimmed I/Q gain, rounded to
+whole codes.
 
 ## Band at 20 ps
 
@@ -84,7 +196,77 @@ In the clean-clone run of commit 3304b28, model_agree took 374 to 432 CPU second
 of which the band's six bisection steps take about 33 s, and 81 to 133 s in CI, where
 eight runs share the machine. trim_step took 78 s.
 
+qam_table took 455 CPU seconds of ngspice at tt in `make qam-table` on commit b4b3ac9, with
+the machine shared. The two scale sweeps take about 85 s more in Tcl (timed on their own on
+the card of that run).
+
 ## Results
+
+### AM-PM and the 16-QAM table
+
+The figures of this part come from the model fitted on the extracted core (lah_core
+extracted, the other blocks as schematics), in runs of `signoff sim signoff/lahstack.toml
+BENCH --corner CORNER` from the worktree. model_agree runs at 2.4 V, as its row does, on
+commit 12e6f4f.
+
+| Figure (model_agree) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| I+ at code 4 against code 12, degrees (phase_ip4_deg) | -5.92 | -4.66 | -2.85 |
+| c1, degrees/V (pm1_deg_per_v) | 3.27 | 4.88 | -0.24 |
+| c2, degrees/V^2 (pm2_deg_per_v2) | -4.76 | -7.15 | -4.47 |
+| Phase fit over codes 4 to 13, rms degrees | 0.006 | 0.015 | 0.069 |
+| Full-code phase on transistors, degrees (phase_full_deg) | -2.76 | -4.85 | -7.10 |
+| Full-code phase of the model, degrees (phase_full_model_deg) | -2.64 | -5.19 | -7.72 |
+| Model against transistors, dB (row model_agree, at most 0.5) | 0.097 | 0.096 | 0.086 |
+
+The full-code phases are against the small-signal phase of each corner's fit, and the
+full-code point is never fitted. The power rows read 0.098, 0.094 and 0.081 dB before the
+phases were added (run of dc58d84 below). The drive r is now the magnitude of the phasor
+sum, which moves the compression fit a little.
+
+qam_table runs at each corner's own supply (2.4 V at ss_cold, 2.7 V at tt, 3.0 V at ff_hot),
+on commit 67ff3d2, which holds the tt table that `make qam-table` found on commit b4b3ac9.
+
+| Figure (qam_table) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Trim found, half cell | 14, on | 14, on | 14, on |
+| EVM through the reset table, % (evm_reset_pct) | 4.391 | 5.474 | 6.230 |
+| EVM through the table found, % (row qam_table_model, at most 2.5) | 1.566 | 1.589 | 1.356 |
+| EVM through the tt table, % (evm_tt_table_pct) | 1.566 | 1.589 | 2.106 |
+| Symbol errors, reset, found and tt table | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Mean output power, reset table, dBm | 7.939 | 8.840 | 9.142 |
+| Mean output power, table found, dBm | 7.591 | 8.498 | 8.649 |
+| Mean output power, tt table, dBm | 7.591 | 8.498 | 8.802 |
+| Level taken, of the reach | 0.980 | 0.980 | 0.965 |
+| Quantisation floor, % (evm_quantisation_pct) | 0.206 | 0.400 | 1.085 |
+
+At tt the table found is the tt table itself, and at ss_cold the search finds the same
+16 code pairs, so one table serves both. At ff_hot its own table is better by 0.75 % and
+the tt table reads 2.106 %, within the row although no row holds it. The EVM of the table
+found in ngspice equals that of the search in Tcl (evm_search_pct) to the third decimal at
+every corner, which checks that the search computes what lah_env does. The table costs
+0.3 to 0.5 dB of mean output power against the reset table.
+
+The first form of the search let the targets' rotation follow the points chosen in place
+of trying every degree from -8 to 8, and swept the level to 1.05 only. It found 1.645 % at 8.14 dBm at tt, 1.566 % at 7.59 dBm at ss_cold and 1.356 % at 8.65 dBm at
+ff_hot, and the tt table of that search read 2.586 % at ss_cold and 1.917 % at ff_hot (the
+bench of commit 12e6f4f at each corner).
+
+qam, the stretch row evm_16qam, read 5.474 % at tt on commit 12e6f4f against 4.886 % on
+commit 857cb6a, before the phases were added. On the model card of the tt run of
+`make qam-table`, in Tcl,
+the reset table reads 4.971 % with neither the phase tables nor Phi, 5.008 % with the phase
+tables alone, 5.601 % with Phi alone and 5.474 % with both. AM-PM adds about half a percent,
+and the refit of the compression on the phasor drive 0.09 %.
+
+The model's best table stays well above the quantisation floor. On the same card, with the
+phase tables set to zero and compression and Phi kept, the same sweep in Tcl finds
+1.46 % at best, so most of what the table leaves is the whole-code grid meeting a compressed
+and turned constellation. At the inner level one code moves a point by about 14 degrees, or
+a quarter of its amplitude. The linear floor, on the other hand, finds a level at which the
+grid fits the DACs' own steps.
+
+### Earlier runs
 
 All figures below come from the clean-clone sign-off run of `make test` on commit 3304b28, with
 lah_core from its extracted layout.

@@ -27,7 +27,8 @@ monotonically from code 4 to full code, as a stack's AM-PM does.
 
 model_rf's phases are kept with its amplitudes. Each DAC has a phase table against its own
 axis (pip0 to pqm15), so x is built from phasors, and Phi(|x|) carries the stack and board
-alone. Against this input the parabola Phi = c1 u + c2 u^2 leaves 0.02 degrees rms at tt on
-the same files, and predicts the full-code phase within 0.1 degrees (Results in the model
-note). The detector sees |x| of a single DAC at code 12 in the calibration, which the phase
+alone. Against this input the parabola Phi = c1 u + c2 u^2 leaves 0.006 to 0.069 degrees rms
+and meets the unfitted full-code phase within 0.12 to 0.62 degrees (`signoff sim
+signoff/lahstack.toml model_agree` at each corner and 2.4 V on commit 12e6f4f, Results in
+doc/model.md). The calibration sees a single DAC at code 12, whose amplitude the phase
 tables do not change.
