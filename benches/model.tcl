@@ -45,7 +45,7 @@ proc model_deck {name {changes {}}} {
 # DAC CODE TABLES
 # RF current of each DAC alone at each code; the keep-alive currents of a sign pair
 # cancel in the mixer, so code 0 is 0. Each DAC's phase is taken against its own axis,
-# the axes set by I+ at code 12 and Q+ leading I+.
+# the axes set by I+ at code 12, with Q+ a quarter turn ahead of I+.
 
 proc rf_current {name} {
     global folder flo

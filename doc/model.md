@@ -104,7 +104,7 @@ model is linear in its three parameters, so the fit has one solution and needs n
 It leaves 0.006 to 0.069 degrees rms and meets the unfitted full-code phase within 0.12 to
 0.62 degrees (Results). A Saleh-like phi_max u^2 / (1 + u^2), with u scaled by its own
 amplitude, has two parameters as well, but it starts flat and keeps one sign, so it cannot
-follow the slight lead that tt and ss_cold show at code 4 before the lag sets in. The
+follow the slight advance that tt and ss_cold show at code 4 before the phase falls. The
 parabola is not meant beyond full code, which no code reaches.
 
 The detector sees only env = G(|x|), so neither the phase tables nor Phi change the
