@@ -89,7 +89,7 @@ amplitude. We take it against the phase of x at the same code, and the fit's val
 
 x carries each DAC's phase at its code from model_rf, where the drains sit on the supply and
 nothing swings. The DAC current itself turns with the code, by 4.9 degrees between code 4
-and code 12 on I+ at tt, and much more at codes 1 and 2. Taken from the amplitude tables
+and code 12 on I+ at tt and 2.7 V (qam_table), and much more at codes 1 and 2. Taken from the amplitude tables
 alone, x would hand that turn to Phi(|x|), and the curve then rises and falls over the
 codes, which no few-parameter AM-PM of |x| follows (doc/notes/model_dac_phase.md). With the
 phase tables in x, the rest falls smoothly from code 4 to full code, and Phi holds the stack
