@@ -28,7 +28,7 @@ test reset-1 {the reset table sends levels 1 and 3 as codes 5 and 15} -body {
 # TABLE FILE
 
 test table-1 {codes of a skewed table} -body {
-    set table [qam::read_table [file join $cases qam_table_skewed.txt]]
+    set table [qam::read_table [file join $cases qamrun_table_skewed.txt]]
     list [llength $table] [lindex $table 0] [lindex $table 2] [lindex $table 12] [lindex $table 15]
 } -result {16 {6 4} {6 -4} {-15 4} {-15 -15}}
 
@@ -37,27 +37,27 @@ test table-2 {a missing file fails} -body {
 } -returnCodes error -match glob -result {*missing or unreadable}
 
 test table-3 {a field that is not a number fails} -body {
-    qam::read_table [file join $cases qam_table_garbled.txt]
+    qam::read_table [file join $cases qamrun_table_garbled.txt]
 } -returnCodes error -match glob -result {*line 7 field 1S is not a whole number}
 
 test table-4 {a table without entry 15 fails} -body {
-    qam::read_table [file join $cases qam_table_short.txt]
+    qam::read_table [file join $cases qamrun_table_short.txt]
 } -returnCodes error -match glob -result {*lacks entries 15}
 
 test table-5 {entries numbered from the most negative point fail} -body {
-    qam::read_table [file join $cases qam_table_reversed.txt]
+    qam::read_table [file join $cases qamrun_table_reversed.txt]
 } -returnCodes error -match glob -result {*line 3 has I code -5 against the sign of entry 0}
 
 test table-6 {a repeated entry fails} -body {
-    qam::read_table [file join $cases qam_table_repeated.txt]
+    qam::read_table [file join $cases qamrun_table_repeated.txt]
 } -returnCodes error -match glob -result {*line 11 repeats entry 5}
 
 test table-7 {a code beyond 15 fails} -body {
-    qam::read_table [file join $cases qam_table_range.txt]
+    qam::read_table [file join $cases qamrun_table_range.txt]
 } -returnCodes error -match glob -result {*Q code 16, not -15 to 15*}
 
 test table-8 {a line with four fields fails} -body {
-    qam::read_table [file join $cases qam_table_fields.txt]
+    qam::read_table [file join $cases qamrun_table_fields.txt]
 } -returnCodes error -match glob -result {*line 7 has 4 fields*}
 
 # SEQUENCE
@@ -67,13 +67,13 @@ proc events_at {events time} {
 }
 
 test sequence-1 {entry 0 is written at the edges of the second symbol, I half first} -body {
-    set plan [qam::sequence [qam::read_table [file join $cases qam_table_skewed.txt]]]
+    set plan [qam::sequence [qam::read_table [file join $cases qamrun_table_skewed.txt]]]
     set events [dict get $plan events]
     concat [events_at $events 1.006e-6] [events_at $events 1.046e-6] [events_at $events 1.066e-6]
 } -result {{1.006e-6 1 0 5 5 1 0 0 0} {1.046e-6 1 0 5 15 1 1 0 6} {1.066e-6 1 0 5 15 1 1 1 4}}
 
 test sequence-2 {entry 15 is written during the first symbol of the second pass} -body {
-    set plan [qam::sequence [qam::read_table [file join $cases qam_table_skewed.txt]]]
+    set plan [qam::sequence [qam::read_table [file join $cases qamrun_table_skewed.txt]]]
     set events [dict get $plan events]
     lmap event [concat [events_at $events 1.646e-6] [events_at $events 1.666e-6]] {lrange $event 3 end}
 } -result {{5 5 1 1 30 -15} {5 5 1 1 31 -15}}
