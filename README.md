@@ -124,9 +124,9 @@ Rows still open, with their figures and reasons, are listed in `signoff/pending`
 prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast
 transistors with high resistors and capacitors at low supply) are in `doc/corners.md`, the
 mismatch samples in `doc/mc.md`, the calibration over 30 samples in `doc/cal.md`, the
-calibration budget in `doc/calibration.md`, the envelope model in `doc/model.md`, the logic
-and its flow in `doc/logic.md`, and the datasheet, generated from the sign-off run, in
-`doc/datasheet.md`.
+calibration budget in `doc/calibration.md`, the envelope model in `doc/model.md`, 16-QAM on
+transistors in `doc/qam.md`, the logic and its flow in `doc/logic.md`, and the datasheet,
+generated from the sign-off run, in `doc/datasheet.md`.
 
 ## Use
 
@@ -134,6 +134,7 @@ and its flow in `doc/logic.md`, and the datasheet, generated from the sign-off r
 |---|---|
 | `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
+| `make qamrun-corners` | 16-QAM on transistors after the calibration, through the reset table and the tt predistortion table (bench qamrun), at ss_cold and ff_hot into `build/qamrun_CORNER/` |
 | `make layout` | draws lah_core in Magic into `build/gds/lah_core.gds` and prints its area |
 | `make extract` | extracts lah_core with `signoff extract` into `build/extracted/lah_core.spice`, and merges its parallel fingers into `build/extracted/lah_core_sim.spice`, the netlist that `signoff/lahstack.toml` simulates; beside it, through `benches/rc.toml`, the netlist with the wiring's resistance that rc_return reads, `build/extracted/rc/lah_core.spice` |
 | `make pex` | `make extract`, then pa at tt under both configurations |

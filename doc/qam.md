@@ -1,0 +1,105 @@
+# 16-QAM on transistors
+
+The qamrun bench sends 16-QAM through the whole transmitter on transistors after its wake
+calibration, twice: once through the table that reset loads into lah_ctrl, and once through
+the predistortion table of `benches/qam_table_tt.txt`, which the bench writes through the
+logic's table port. It is the transistor check of the table found on the envelope model
+(row qam_transistor, EVM through the table at most 3 % at tt).
+
+The deck `benches/qamrun.sp` is txrun's with the d_cosim wrapper that carries the 16-QAM port
+(`build/rtl/lah_ctrl_qam_cosim.vvp`). lah_tx runs with lah_core from its extracted layout
+(`build/extracted/lah_core_sim.spice`, capacitance only, parallel fingers merged) and its other
+blocks from their schematics, with lah_board, lah_lo and lah_iref. The clock comes through
+50 ohm, every logic output drives its pin through 100 ohm, and cmp is read through the bridge
+with thresholds at 0.3 and 0.7 of vdd_lo. The solver settings are those of the configuration,
+as for txrun (gear, 40 ps maximum step, trtol 20 for the bridges).
+
+`benches/qamrun.tcl` is a command bench. It reads the table, writes the d_source vector
+`qamrun.vec` and the deck into the run folder, runs ngspice once and demodulates v(rf).
+
+## Sequence
+
+Inputs change 1 ns after a rising clock edge and are taken by the next one. A symbol holds
+for two edges (40 ns), as in txrun.
+
+| Time (ns) | Inputs |
+|---|---|
+| 0 | rst_n low |
+| 12 | rst_n released |
+| 66 to 86 | wake, the calibration starts (done by about 985 ns) |
+| 1006 | qam high, first pass: entries 0 to 15 in order, 40 ns each |
+| 1646 | second pass: entries 0 to 15 again, through the written table |
+| 2286 | qam low, codes 0; the run ends at 2306 ns |
+
+Entry k of the table is written during the next symbol of the first pass, the I half at the
+symbol's first edge and the Q half at its second. Entry 15 goes in with the first symbol of
+the second pass, which maps through entry 0. We interleave the writes with the first pass to
+keep the run at 32 symbols, where a gap for 32 writes would add 640 ns (about 28 % more run
+time). An entry is never written while its own symbol is sent. The DAC codes are registered
+again at every edge, so a write at the symbol's own second edge would change its code halfway
+through its window.
+
+The symbol of entry 8 si + 4 li + 2 sq + lq is sent as tx_i and tx_q of magnitude 5 (inner)
+or 15 (outer), with the sign bits set for negative. The logic uses only bits 4 and 3 of each
+word in the 16-QAM mode.
+
+## Windows and figures
+
+Each symbol is demodulated over the last 25 whole LO cycles (27.3 ns) ending 0.5 ns before
+the edge that takes the next symbol, as in txrun. The measured points of each pass are
+compared with the ideal points at levels 1 and 3 after lahmeas::normalise has removed the
+pass's common rotation and gain. Shortening the window to 10 LO cycles changed the EVM of the
+tt run below by less than 0.05 %, so the windows see settled codes.
+
+| Figure | Meaning |
+|---|---|
+| evm_reset_pct, evm_table_pct | RMS error vector over RMS ideal point of the 16 symbols, % |
+| symbol_errors_reset, symbol_errors_table | symbols decided wrong by minimum distance |
+| pout_reset_dbm, pout_table_dbm | mean output power of the 16 symbols into the 50 ohm load, from the demodulated amplitudes |
+| trim_code, cal_ns | trim found and time from wake to done, as txrun reads them |
+| cpu_s | CPU time of the ngspice run |
+
+`qamrun_points.txt` in the run folder holds the normalised points of both passes (columns
+pass, entry, i_sent, q_sent, i_measured, q_measured) for a constellation plot.
+
+## Table file
+
+`benches/qam_table_tt.txt` holds one line per entry (entry, I code, Q code), with lines
+starting with # as comments. The bench stops with an error unless every entry 0 to 15 is given
+exactly once, with whole-number codes from -15 to 15 that are not 0 and carry the signs of
+their entry. A table numbered in another order or with I and Q swapped fails on the signs.
+
+## Results
+
+The committed table had not been written yet when these runs were made. The second pass used
+a test table (`tests/cases/qamrun_table_skewed.txt`) with the inner I level at code 6 and the
+inner Q level at code 4, which moved the inner points as written (I up, Q down) and so
+showed the write port and the order of the halves. Its EVM is not a predistortion figure.
+
+All figures are from `signoff sim signoff/lahstack.toml qamrun --corner C` with the bench of
+commit 80c0889 and the test table copied to `benches/qam_table_tt.txt`, lah_core extracted.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| EVM through the reset table, % | 5.463 | 6.647 | |
+| Symbol errors through the reset table | 0 | 0 | |
+| Output power through the reset table, dBm | 7.894 | 8.780 | |
+| EVM through the test table, % | 8.343 | 9.178 | |
+| Symbol errors through the test table | 0 | 0 | |
+| Trim code | 14 | 14 | |
+| Calibration, ns | 919.2 | 919.2 | |
+| CPU time of the ngspice run, s | 788 | 761 | |
+
+Through the reset table at tt, the four inner corner points (levels 1, 1) sit 17 % outside
+their ideal place on average and the four outer ones (3, 3) 4 % inside it, and the inner ones
+are turned 3.6 degrees anticlockwise against the outer ones. The transmitter thus compresses
+the outer level and shifts its phase with amplitude. The uncorrected EVM on transistors
+(6.6 %) is above the 4.3 to 4.9 % that the qam bench reads on the envelope model, which has no
+phase shift with amplitude.
+
+## Run time
+
+At tt the ngspice run took 761 CPU seconds for 2306 ns, against about 7.4 CPU-minutes for
+txrun's 1506 ns. It took 17 minutes of wall time with the machine at a load of about five, so
+the bench's limit is 40 minutes. The other corners are run by `make qamrun-corners` for the
+record, not in CI.
