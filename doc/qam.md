@@ -71,35 +71,44 @@ their entry. A table numbered in another order or with I and Q swapped fails on 
 
 ## Results
 
-The committed table had not been written yet when these runs were made. The second pass used
-a test table (`tests/cases/qamrun_table_skewed.txt`) with the inner I level at code 6 and the
-inner Q level at code 4, which moved the inner points as written (I up, Q down) and so
-showed the write port and the order of the halves. Its EVM is not a predistortion figure.
-
-All figures are from `signoff sim signoff/lahstack.toml qamrun --corner C` with the bench of
-commit 80c0889 and the test table copied to `benches/qam_table_tt.txt`, lah_core extracted.
+The figures below are from `signoff sim signoff/lahstack.toml qamrun --corner C` with the
+bench of commit 80c0889 and lah_core extracted. The second pass used the table found on the
+model at tt (inner codes 4, outer codes 13 to 15), copied in from the commit that adds it.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| EVM through the reset table, % | 5.463 | 6.647 | |
-| Symbol errors through the reset table | 0 | 0 | |
-| Output power through the reset table, dBm | 7.894 | 8.780 | |
-| EVM through the test table, % | 8.343 | 9.178 | |
-| Symbol errors through the test table | 0 | 0 | |
-| Trim code | 14 | 14 | |
-| Calibration, ns | 919.2 | 919.2 | |
-| CPU time of the ngspice run, s | 788 | 761 | |
+| EVM through the reset table, % | 5.463 | 6.647 | 7.615 |
+| Symbol errors through the reset table | 0 | 0 | 0 |
+| Output power through the reset table, dBm | 7.894 | 8.780 | 9.108 |
+| EVM through the tt table, % (row qam_transistor at tt, at most 3) | 4.318 | 4.377 | 5.334 |
+| Symbol errors through the tt table | 0 | 0 | 0 |
+| Output power through the tt table, dBm | 7.206 | 8.117 | 8.458 |
+| Trim code | 14 | 14 | 14 |
+| Calibration, ns | 919.2 | 919.2 | 919.2 |
+| CPU time of the ngspice run, s | 777 | 771 | 790 |
 
-Through the reset table at tt, the four inner corner points (levels 1, 1) sit 17 % outside
-their ideal place on average and the four outer ones (3, 3) 4 % inside it, and the inner ones
-are turned 3.6 degrees anticlockwise against the outer ones. The transmitter thus compresses
-the outer level and shifts its phase with amplitude. The uncorrected EVM on transistors
-(6.6 %) is above the 4.3 to 4.9 % that the qam bench reads on the envelope model, which has no
-phase shift with amplitude.
+The row is not met, and is on the pending list (16-QAM table on transistors). Through the
+reset table at tt the inner level (code 5) sits about 17 % outside its ideal point and leads
+the outer level (code 15) by about 6.7 degrees on both axes. The table takes out most of the
+amplitude error but sets the outer codes of the mixed-level points, such as (3, 1) against
+(3, -1), as for a lag. The uncorrected EVM on transistors at tt (6.6 %) is also above the
+4.3 to 4.9 % that the qam bench read on the envelope model before the model took the DAC's
+phase against its code.
+
+The output power through the table is 0.65 to 0.69 dB below that through the reset table at
+every corner, because the table lowers the inner codes from 5 to 4 and some outer codes to 13
+or 14.
+
+Before the table was committed, the write port was checked with a test table
+(`tests/cases/qamrun_table_skewed.txt`) that puts the inner I level at code 6 and the inner
+Q level at code 4. At tt the inner I coordinates moved from 1.11 to 1.22 through the reset
+table to 1.34 to 1.40 through the test table, and the inner Q coordinates from 1.12 to 1.23
+to 0.89 to 1.03, as written. The first pass of that run gave the same figures as the run above
+to the last digit.
 
 ## Run time
 
-At tt the ngspice run took 761 CPU seconds for 2306 ns, against about 7.4 CPU-minutes for
-txrun's 1506 ns. It took 17 minutes of wall time with the machine at a load of about five, so
-the bench's limit is 40 minutes. The other corners are run by `make qamrun-corners` for the
-record, not in CI.
+At tt the ngspice run takes 761 to 771 CPU seconds for 2306 ns (two runs), against about
+7.4 CPU-minutes for txrun's 1506 ns, and 777 to 820 s at ss_cold and ff_hot. The runs took 17
+to 22 minutes of wall time with the machine at a load of five to seven, so the bench's limit
+is 40 minutes. The other corners are run by `make qamrun-corners` for the record, not in CI.
