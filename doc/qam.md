@@ -48,8 +48,8 @@ word in the 16-QAM mode.
 Each symbol is demodulated over the last 25 whole LO cycles (27.3 ns) ending 0.5 ns before
 the edge that takes the next symbol, as in txrun. The measured points of each pass are
 compared with the ideal points at levels 1 and 3 after lahmeas::normalise has removed the
-pass's common rotation and gain. Shortening the window to 10 LO cycles changed the EVM of the
-tt run below by less than 0.05 %, so the windows see settled codes.
+pass's common rotation and gain. Shortening the window to 10 LO cycles lowered both EVM figures
+of the first tt run (test table) by 0.04 to 0.05 %, so the windows see settled codes.
 
 | Figure | Meaning |
 |---|---|
@@ -91,7 +91,8 @@ The row is not met, and is on the pending list (16-QAM table on transistors). Th
 reset table at tt the inner level (code 5) sits about 17 % outside its ideal point and leads
 the outer level (code 15) by about 6.7 degrees on both axes. The table takes out most of the
 amplitude error but sets the outer codes of the mixed-level points, such as (3, 1) against
-(3, -1), as for a lag. The uncorrected EVM on transistors at tt (6.6 %) is also above the
+(3, -1), as for a lag. With the outer codes of the four such pairs exchanged, a trial run
+at tt read 3.089 %. The uncorrected EVM on transistors at tt (6.6 %) is also above the
 4.3 to 4.9 % that the qam bench read on the envelope model before the model took the DAC's
 phase against its code.
 
@@ -108,7 +109,7 @@ to the last digit.
 
 ## Run time
 
-At tt the ngspice run takes 761 to 771 CPU seconds for 2306 ns (two runs), against about
-7.4 CPU-minutes for txrun's 1506 ns, and 777 to 820 s at ss_cold and ff_hot. The runs took 17
+At tt the ngspice run takes 697 to 771 CPU seconds for 2306 ns (three runs), against about
+7.4 CPU-minutes for txrun's 1506 ns, and 777 to 820 s at ss_cold and ff_hot. The runs took 13
 to 22 minutes of wall time with the machine at a load of five to seven, so the bench's limit
 is 40 minutes. The other corners are run by `make qamrun-corners` for the record, not in CI.

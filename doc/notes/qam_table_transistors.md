@@ -31,6 +31,9 @@ whether the swing of the drains turns the phase of the low codes.
 
 ## Fix
 
-Not fixed. Row qam_transistor is on the pending list with its figure. The table search must
-see the inner level's lead that qamrun measures, and `qamrun_points.txt` of the run holds
+Not fixed. A trial run with the same table, but with the outer codes of the four
+mixed-level pairs exchanged (I of (3, 1) and (3, -1), I of (-3, 1) and (-3, -1), Q of (1, 3)
+and (-1, 3), Q of (1, -3) and (-1, -3)), read 3.089 % at tt, which confirms the sense of the
+error. Row qam_transistor stays on the pending list with its figure. The table search must
+see the inner level's lead that qamrun measures, and `qamrun_points.txt` of each run holds
 the points of both passes to compare the model with.
