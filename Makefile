@@ -3,7 +3,7 @@ CORNERS := tt ss_cold ff_hot
 VVP := build/rtl/lah_ctrl_cosim.vvp build/rtl/lah_ctrl_qam_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model tcl typ corners qamrun-corners crossed crossed-logs accuracy test mc cal layout extract pex pex-rc datasheet clean
+.PHONY: all rtl model tcl typ corners crossed crossed-logs accuracy test mc cal layout extract pex pex-rc datasheet clean
 
 all: rtl model
 
@@ -41,6 +41,7 @@ corners: rtl model extract
 # for the record in doc/qam.md; the qam_transistor row runs qamrun at tt alone
 QAM_CORNERS := ss_cold ff_hot
 
+.PHONY: qamrun-corners
 qamrun-corners: rtl model extract
 	for corner in $(QAM_CORNERS); do signoff sim $(CONFIG) qamrun --corner $$corner --out build/qamrun_$$corner || exit 1; done
 
