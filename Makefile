@@ -37,6 +37,14 @@ typ: rtl model extract
 corners: rtl model extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) txrun --corner $$corner --out build/signoff/txrun_$$corner || exit 1; done
 
+# 16-QAM AT THE EXTREME CORNERS
+# for the record in doc/qam.md; the qam_transistor row runs qamrun at tt alone
+QAM_CORNERS := ss_cold ff_hot
+
+.PHONY: qamrun-corners
+qamrun-corners: rtl model extract
+	for corner in $(QAM_CORNERS); do signoff sim $(CONFIG) qamrun --corner $$corner --out build/qamrun_$$corner || exit 1; done
+
 # CROSSED CORNERS
 # each block's shortest bench once at the crossings that the locked corners leave out, with tt
 # beside them for reference
