@@ -140,14 +140,16 @@ proc detector_band {} {
 }
 
 # COMPRESSION
-# I+ = Q+ through codes 4, 8, 11 and 13 into the board, then full code; the full-code
-# point is not fitted. Each point is {amplitude phase}.
+# I+ = Q+ through codes 4, 8, 11 and 13 into the board, then full code, then the mixed
+# levels of mixed_codes; the full-code point is not fitted. Each point is {amplitude phase}.
+
+set mixed_codes {{15 5} {15 -5} {5 15} {-5 15}}
 
 proc loaded_points {} {
     global folder flo
     transistor_deck model_load
     set windows {}
-    foreach end {30e-9 65e-9 100e-9 135e-9 170e-9} {
+    foreach end {30e-9 65e-9 100e-9 135e-9 170e-9 205e-9 240e-9 275e-9 310e-9} {
         lappend windows [list [expr {$end - 10e-9}] [expr {$end - 0.3e-9}]]
     }
     return [model::load_points [file join $folder model_load.txt] $flo 8 $windows]
@@ -177,29 +179,52 @@ proc compression_fit {tables measured} {
 # the Q gain is 1. Returns the compression fit with c1 and c2 added, and the transistors'
 # phase at full code against the small-signal phase (phase_full).
 
-proc input_phase {tables code} {
-    lassign [model::code_current $tables 1.0 $code $code] ci cq
+proc input_phase {tables code {cross 0.0}} {
+    lassign [model::code_current $tables 1.0 $code $code $cross] ci cq
     return [expr {atan2($cq, $ci)}]
 }
 
 proc am_pm_fit {tables measured fit} {
+    set cross [expr {[dict exists $fit cross] ? [dict get $fit cross] : 0.0}]
     set points {}
     foreach code {4 8 11 13} point [lrange $measured 0 3] {
-        lappend points [list [drive $tables $code $code] [expr {[lindex $point 1] - [input_phase $tables $code]}]]
+        lappend points [list [drive $tables $code $code] [expr {[lindex $point 1] - [input_phase $tables $code $cross]}]]
     }
     set phase_fit [model::fit_am_pm $points [dict get $fit gain]]
+    dict set fit c1 [dict get $phase_fit c1]
+    dict set fit c2 [dict get $phase_fit c2]
+    if {![dict exists $fit cross]} {
+        return $fit
+    }
     set degree [expr {180.0 / acos(-1.0)}]
     puts [format "pm1_deg_per_v = %.4f" [expr {[dict get $phase_fit c1] * $degree}]]
     puts [format "pm2_deg_per_v2 = %.4f" [expr {[dict get $phase_fit c2] * $degree}]]
     puts [format "phase_fit_rms_deg = %.4f" [dict get $phase_fit rms_deg]]
-    foreach code {4 8 11 13 15} point $measured {
-        set relative [wrapped [expr {[lindex $point 1] - [input_phase $tables $code] - [dict get $phase_fit phase0]}]]
+    foreach code {4 8 11 13 15} point [lrange $measured 0 4] {
+        set relative [wrapped [expr {[lindex $point 1] - [input_phase $tables $code $cross] - [dict get $phase_fit phase0]}]]
         puts [format "phase_code%d_deg = %.4f" $code [expr {$relative * $degree}]]
     }
-    dict set fit c1 [dict get $phase_fit c1]
-    dict set fit c2 [dict get $phase_fit c2]
-    dict set fit phase_full [wrapped [expr {[lindex $measured 4 1] - [input_phase $tables 15] - [dict get $phase_fit phase0]}]]
+    dict set fit phase_full [wrapped [expr {[lindex $measured 4 1] - [input_phase $tables 15 $cross] - [dict get $phase_fit phase0]}]]
     return $fit
+}
+
+# CROSS-AXIS TURN
+# Fitted to the mixed levels and the I+ = Q+ points from code 8 to full code, after the
+# AM-PM, which a turn common to both axes does not change; the AM-PM is then fitted again
+# against the turned input, for its small-signal phase.
+
+proc cross_fit {tables measured fit} {
+    global mixed_codes
+    set points {}
+    foreach pair [concat {{8 8} {11 11} {13 13} {15 15}} $mixed_codes] point [lrange $measured 1 end] {
+        lassign $point amplitude phase
+        lappend points [list {*}$pair [expr {$amplitude * cos($phase)}] [expr {$amplitude * sin($phase)}]]
+    }
+    set turn [model::fit_cross [am_pm_fit $tables $measured $fit] $tables 1.0 $points]
+    puts [format "cross_deg = %.4f" [expr {[dict get $turn cross] * 180.0 / acos(-1.0)}]]
+    puts [format "cross_fit_rms_pct = %.4f" [dict get $turn rms_pct]]
+    dict set fit cross [dict get $turn cross]
+    return [am_pm_fit $tables $measured $fit]
 }
 
 # CALIBRATION ON THE MODEL
@@ -261,9 +286,9 @@ proc mismatch_db {outputs} {
     return [lahmeas::iq_balance_db {*}[lmap output $outputs {lindex $output 0}]]
 }
 
-proc write_card {tables trim gain asat p band {c1 0.0} {c2 0.0}} {
+proc write_card {tables trim gain asat p band {c1 0.0} {c2 0.0} {cross 0.0}} {
     global folder vdd_lo
-    set card [model::model_card lah_env_fit $tables $trim $gain $asat $p $band $c1 $c2]
+    set card [model::model_card lah_env_fit $tables $trim $gain $asat $p $band $c1 $c2 $cross]
     spicerun::write_file [file join $folder model_card.inc] \
         "$card+ vth=[expr {$vdd_lo / 2.0}] vhigh=$vdd_lo\n"
 }
@@ -292,9 +317,9 @@ switch $mode {
         set tables [rf_tables all]
         set trim [trim_table $tables]
         set measured [loaded_points]
-        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
+        set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
         dict with fit {}
-        write_card $tables $trim $gain $asat $p 0.0 $c1 $c2
+        write_card $tables $trim $gain $asat $p 0.0 $c1 $c2 $cross
         set log [model_deck model_full]
         set pout_model [mc::read_echo $log pout_model_dbm]
         set phase_model [wrapped [expr {[mc::read_echo $log phase_model_rad] - [input_phase $tables 15]}]]
@@ -360,9 +385,9 @@ switch $mode {
         set trim [trim_table $tables]
         set band [detector_band]
         set measured [loaded_points]
-        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
+        set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
         dict with fit {}
-        write_card $tables $trim $gain $asat $p $band $c1 $c2
+        write_card $tables $trim $gain $asat $p $band $c1 $c2 $cross
 
         # 16-QAM at levels 1 and 3, as codes 5 and 15
         set symbols {}
@@ -383,9 +408,9 @@ switch $mode {
         set trim [trim_table $tables]
         set band [detector_band]
         set measured [loaded_points]
-        set fit [am_pm_fit $tables $measured [compression_fit $tables $measured]]
+        set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
         dict with fit {}
-        write_card $tables $trim $gain $asat $p $band $c1 $c2
+        write_card $tables $trim $gain $asat $p $band $c1 $c2 $cross
 
         # trim reached by the calibration
         set result [calibrate {}]
@@ -436,10 +461,10 @@ switch $mode {
 
         # PASSES ON THE MODEL
         # the uncorrected table, the table found and the tt table, one after the other
-        set passes [list reset [model::reset_table] table $table]
+        set passes [list reset [qam::reset_table] table $table]
         set tt_path [file join $root benches qam_table_tt.txt]
         if {[file exists $tt_path]} {
-            lappend passes tt_table [model::read_table $tt_path]
+            lappend passes tt_table [qam::read_table $tt_path]
         } else {
             puts "$tt_path is not there yet, so the tt table is not run"
         }
@@ -451,7 +476,7 @@ switch $mode {
         if {[dict get $result code] != $code || [dict get $result half] != $half} {
             error "the second calibration reached trim [dict get $result code] and half [dict get $result half], the first $code and $half"
         }
-        set sent [model::qam_levels]
+        set sent [qam::points]
         set outputs [lrange [dict get $result outputs] 8 end]
         set index 0
         dict for {name codes} $passes {
@@ -459,7 +484,7 @@ switch $mode {
             incr index 16
             puts [format "evm_%s_pct = %.3f" $name [lahmeas::evm_percent $constellation $sent]]
             puts [format "symbol_errors_%s = %d" $name [lahmeas::symbol_errors $constellation $sent]]
-            puts [format "pout_%s_dbm = %.3f" $name [model::mean_dbm $constellation]]
+            puts [format "pout_%s_dbm = %.3f" $name [qam::power_dbm $constellation]]
         }
     }
 }

@@ -28,10 +28,7 @@ spicerun::run $folder qamrun [spicerun::deck [file join $root benches qamrun.sp]
 set data [lahmeas::read_wrdata [file join $folder qamrun.txt] {time v(rf)}]
 set points [lahmeas::demodulate [lahmeas::column $data time] [lahmeas::column $data v(rf)] \
     $flo $cycles [dict get $plan windows]]
-set ideal {}
-for {set entry 0} {$entry < 16} {incr entry} {
-    lappend ideal [qam::entry_point $entry]
-}
+set ideal [qam::points]
 
 # FIGURES
 set rows [list "# pass entry i_sent q_sent i_measured q_measured"]

@@ -191,13 +191,14 @@ module lah_env(dip0, dip1, dip2, dip3, dim0, dim1, dim2, dim3,
   parameter real p = 2.0 from (0:inf);      // sharpness of the knee
   parameter real pm1 = 0.0;                 // AM-PM, linear term (rad/V of small-signal output)
   parameter real pm2 = 0.0;                 // AM-PM, quadratic term (rad/V^2)
+  parameter real pmx = 0.0;                 // turn of each axis at the full share of the other axis (rad)
 
   // DETECTOR
   parameter real band = 0.0;                // offset of the detector chain referred to the drive, dB in favour of hold A
   parameter real width = 1e-4;              // transition of the decision (dB)
 
   real mip, mim, mqp, mqm, tip, tim, tqp, tqm, gq;
-  real ci, cq, r, compression, u, phase, a, b;
+  real xir, xii, xqr, xqi, wi, wq, ci, cq, r, compression, u, phase, a, b;
   integer cip, cim, cqp, cqm, trim;
 
   analog function integer code4;
@@ -293,8 +294,19 @@ module lah_env(dip0, dip1, dip2, dip3, dim0, dim1, dim2, dim3,
     tqm = entry16(cqm, pqm0, pqm1, pqm2, pqm3, pqm4, pqm5, pqm6, pqm7, pqm8, pqm9, pqm10, pqm11, pqm12, pqm13, pqm14, pqm15);
     gq = entry32(trim, gt0, gt1, gt2, gt3, gt4, gt5, gt6, gt7, gt8, gt9, gt10, gt11, gt12, gt13, gt14, gt15, gt16, gt17, gt18, gt19, gt20, gt21, gt22, gt23, gt24, gt25, gt26, gt27, gt28, gt29, gt30, gt31)
        + gth * (V(half) > vth);
-    ci = mip * cos(tip) - mim * cos(tim) - gq * (mqp * sin(tqp) - mqm * sin(tqm));
-    cq = mip * sin(tip) - mim * sin(tim) + gq * (mqp * cos(tqp) - mqm * cos(tqm));
+    xir = mip * cos(tip) - mim * cos(tim);
+    xii = mip * sin(tip) - mim * sin(tim);
+    xqr = -gq * (mqp * sin(tqp) - mqm * sin(tqm));
+    xqi = gq * (mqp * cos(tqp) - mqm * cos(tqm));
+
+    // CROSS-AXIS TURN
+    // x = xI exp(j pmx wQ) + xQ exp(j pmx wI), wI and wQ each axis's share of |xI|^2 + |xQ|^2
+    wi = 0.5;
+    if (xir * xir + xii * xii + xqr * xqr + xqi * xqi > 0.0)
+      wi = (xir * xir + xii * xii) / (xir * xir + xii * xii + xqr * xqr + xqi * xqi);
+    wq = 1.0 - wi;
+    ci = xir * cos(pmx * wq) - xii * sin(pmx * wq) + xqr * cos(pmx * wi) - xqi * sin(pmx * wi);
+    cq = xir * sin(pmx * wq) + xii * cos(pmx * wq) + xqr * sin(pmx * wi) + xqi * cos(pmx * wi);
 
     // COMPRESSION AND AM-PM
     // y = G(|x|) exp(j Phi(|x|)) x/|x| with G(r) = g r / (1 + (g r/Asat)^(2p))^(1/2p)

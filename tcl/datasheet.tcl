@@ -4,12 +4,14 @@ package require csv
 package require fileutil
 package require textutil::adjust
 source [file join [file dirname [info script]] mc.tcl]
+source [file join [file dirname [info script]] qam.tcl]
 
 namespace eval datasheet {
     namespace export parse_toml read_config read_values read_table read_report where_of \
-        summarise number thousands read_dac_codes read_pa read_cal load pads markdown generate
+        summarise number thousands read_dac_codes read_pa read_cal read_qam_table read_qamrun load pads \
+        markdown generate
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable plots {datasheet_dac.png datasheet_pa.png datasheet_cal.png}
+    variable plots {datasheet_dac.png datasheet_pa.png datasheet_cal.png datasheet_qam.png}
     variable colours {ss_cold "#1f5fbf" tt "#2a9d3a" ff_hot "#c8341f"}
 }
 
@@ -462,6 +464,69 @@ proc datasheet::read_cal {folder} {
     return [lsort -integer -index 1 $samples]
 }
 
+# 16-QAM
+
+# Figures and found table of every qam_table run under a bench folder: a dict from corner to
+# a dict of the printed figures and the table.
+proc datasheet::read_qam_table {folder corners} {
+    set runs [dict create]
+    foreach run [lsort [glob -nocomplain -type d [file join $folder *]]] {
+        set corner [file tail $run]
+        if {$corner ni $corners} {
+            error "qam_table run folder $corner is not a known corner"
+        }
+        set figures [Echoed [ReadFile [file join $run command.log] "qam_table log"] \
+            {scale evm_reset_pct evm_table_pct evm_tt_table_pct pout_reset_dbm pout_table_dbm \
+                pout_tt_table_dbm evm_quantisation_pct} "qam_table run $corner"]
+        if {[catch {qam::read_table [file join $run qam_table.txt]} table]} {
+            error "qam_table run $corner: $table"
+        }
+        dict set figures table $table
+        dict set runs $corner $figures
+    }
+    if {[dict size $runs] == 0} {
+        error "no qam_table runs in $folder"
+    }
+    return $runs
+}
+
+# Figures and normalised points of one qamrun run folder. The points are a dict from pass
+# (reset, table) to 16 lists {i_sent q_sent i_measured q_measured} in entry order.
+proc datasheet::read_qamrun {run} {
+    set figures [Echoed [ReadFile [file join $run command.log] "qamrun log"] \
+        {evm_reset_pct evm_table_pct symbol_errors_reset symbol_errors_table pout_reset_dbm \
+            pout_table_dbm trim_code} "qamrun run [file tail $run]"]
+    set path [file join $run qamrun_points.txt]
+    set points [dict create reset {} table {}]
+    set number 0
+    foreach line [split [ReadFile $path "qamrun points"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields pass entry
+        if {[llength $fields] != 6 || $pass ni {reset table} || ![string is integer -strict $entry]
+                || $entry != [llength [dict get $points $pass]]} {
+            error "$path line $number is not the next point of a pass: $line"
+        }
+        foreach value [lrange $fields 2 end] {
+            if {![string is double -strict $value]} {
+                error "$path line $number has $value, which is not a number"
+            }
+        }
+        dict lappend points $pass [lrange $fields 2 end]
+    }
+    foreach pass {reset table} {
+        if {[llength [dict get $points $pass]] != 16} {
+            error "$path has [llength [dict get $points $pass]] points of pass $pass, not 16"
+        }
+    }
+    dict set figures points $points
+    return $figures
+}
+
 # SUMMARY
 
 proc datasheet::number {value} {
@@ -641,6 +706,20 @@ proc datasheet::load {folder config_path root} {
     if {[file isdirectory [file join $benches cal]]} {
         dict set run cal [read_cal [file join $benches cal]]
     }
+
+    # 16-QAM
+    dict set run qam_table {}
+    if {[file isdirectory [file join $benches qam_table]]} {
+        dict set run qam_table [read_qam_table [file join $benches qam_table] $corners]
+    }
+    dict set run qamrun {}
+    if {[file isdirectory [file join $benches qamrun tt]]} {
+        dict set run qamrun [read_qamrun [file join $benches qamrun tt]]
+    }
+    if {[catch {qam::read_table [file join $root benches qam_table_tt.txt]} table]} {
+        error "the committed tt table: $table"
+    }
+    dict set run tt_table $table
     return $run
 }
 
@@ -727,6 +806,103 @@ proc datasheet::pads {run} {
 }
 
 # MARKDOWN
+
+proc datasheet::Qam {run plots} {
+    set lines {}
+    lappend lines [Wrap "With qam high, lah_ctrl sends each symbol through a 16-entry table. The symbol\
+        names its entry as 8 si + 4 li + 2 sq + lq from the sign bits (tx_i\[4\], tx_q\[4\], high for\
+        negative) and the level bits (tx_i\[3\], tx_q\[3\], high for the outer level), so the words\
+        of magnitude 5 and 15 name the same points in both modes. An entry holds the two codes\
+        sent, each as sign and magnitude like tx_i, so every point can be moved in amplitude and\
+        angle. Reset loads levels 1 and 3 as codes 5 and 15. The microcontroller writes one half\
+        entry a clock edge through table_write, table_address\[4:0\] (the entry, then 0 for I or 1\
+        for Q) and table_data\[4:0\] (doc/logic.md). With qam low every output is as in QPSK."] ""
+
+    # tables
+    set found [dict get $run qam_table]
+    set corners [lmap corner [dict get $run corners] {
+        if {![dict exists $found $corner]} continue
+        set corner
+    }]
+    set header "| Entry | Point | Reset | benches/qam_table_tt.txt |"
+    set rule "|---|---|---|---|"
+    foreach corner $corners {
+        append header " Found at $corner |"
+        append rule "---|"
+    }
+    lappend lines [Wrap "Codes (I, Q) of each entry. The committed table is the one that make qam-table\
+        found on the envelope model at tt, and the others are those that the qam_table bench\
+        found at each corner in this run."] "" $header $rule
+    set reset [qam::reset_table]
+    for {set entry 0} {$entry < 16} {incr entry} {
+        set cells [list $entry "([join [qam::entry_point $entry] {, }])" "[join [lindex $reset $entry] {, }]" \
+            "[join [lindex [dict get $run tt_table] $entry] {, }]"]
+        foreach corner $corners {
+            lappend cells [join [lindex [dict get $found $corner table] $entry] {, }]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    lappend lines ""
+
+    # EVM
+    if {[llength $corners] == 0 && [dict size [dict get $run qamrun]] == 0} {
+        lappend lines [Wrap "Neither qam_table nor qamrun ran in this sign-off, so no 16-QAM figure is\
+            given."] ""
+        return $lines
+    }
+    set header "| Figure | Made by |"
+    set rule "|---|---|"
+    foreach corner [dict get $run corners] {
+        append header " $corner |"
+        append rule "---|"
+    }
+    lappend lines [Wrap "EVM after the wake calibration, with the common rotation and gain of each pass\
+        removed, and the mean output power of the 16 symbols into 50 ohm, each corner at its own\
+        supply. The model's figures come from lah_env fitted at each corner to transistor runs of\
+        the [dict get $run netlist]. qamrun runs at tt alone in the sign-off, and\
+        `make qamrun-corners` runs the other corners."] "" $header $rule
+    set model_rows {
+        evm_reset_pct "EVM through the reset table, %"
+        evm_table_pct "EVM through the table found at the corner, %"
+        evm_tt_table_pct "EVM through the tt table, %"
+        pout_reset_dbm "Output power through the reset table, dBm"
+        pout_table_dbm "Output power through the table found at the corner, dBm"
+        evm_quantisation_pct "EVM left by 4-bit codes on a linear stack, %"
+    }
+    foreach {key label} $model_rows {
+        set cells [list $label "qam_table, model"]
+        foreach corner [dict get $run corners] {
+            lappend cells [expr {[dict exists $found $corner] ? [number [dict get $found $corner $key]] : ""}]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    set qamrun [dict get $run qamrun]
+    if {[dict size $qamrun]} {
+        foreach {key label} {
+            evm_reset_pct "EVM through the reset table, %"
+            evm_table_pct "EVM through the tt table, %"
+            symbol_errors_table "Symbols decided wrong through the tt table"
+            pout_reset_dbm "Output power through the reset table, dBm"
+            pout_table_dbm "Output power through the tt table, dBm"
+        } {
+            set cells [list $label "qamrun, [dict get $run netlist]"]
+            foreach corner [dict get $run corners] {
+                lappend cells [expr {$corner eq "tt" ? [number [dict get $qamrun $key]] : ""}]
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+    }
+    lappend lines ""
+    if {"datasheet_qam.png" in $plots} {
+        lappend lines [Wrap "The 16 symbols at tt through the reset table and through the tt table,\
+            after the common rotation and gain of each pass are removed (bench qamrun,\
+            [dict get $run netlist])."] "" {![16-QAM constellation at tt](datasheet_qam.png)} ""
+    } else {
+        lappend lines [Wrap "qamrun has no run at tt in this sign-off, so the constellation is not\
+            shown."] ""
+    }
+    return $lines
+}
 
 proc datasheet::Heading {run} {
     set report [dict get $run report]
@@ -868,6 +1044,8 @@ proc datasheet::markdown {run plots} {
     }
 
     lappend lines "## Output pads" "" {*}[pads $run]
+
+    lappend lines "## 16-QAM mode" "" {*}[Qam $run $plots]
 
     # drawn core
     lappend lines "## Drawn core" ""
@@ -1051,6 +1229,23 @@ proc datasheet::PlotCal {run folder} {
     return $script
 }
 
+proc datasheet::PlotQam {run folder} {
+    set points [dict get $run qamrun points]
+    foreach pass {reset table} {
+        WriteData [file join $folder qam_$pass.txt] [lmap point [dict get $points $pass] {join $point}]
+    }
+    set script [Terminal 520 500]
+    append script "set output '[file join $folder datasheet_qam.png]'\n"
+    append script "set size square\nset xrange \[-4:4\]\nset yrange \[-4:4\]\n"
+    append script "set xlabel 'I (unit level)'\nset ylabel 'Q (unit level)'\nset key top center horizontal outside\n"
+    set reset [file join $folder qam_reset.txt]
+    set table [file join $folder qam_table.txt]
+    append script "plot '$reset' using 1:2 with points pointtype 2 pointsize 2 linecolor rgb 'black' title 'ideal',\
+        '$reset' using 3:4 with points pointtype 6 pointsize 1.2 linecolor rgb '#c8341f' title 'reset table',\
+        '$table' using 3:4 with points pointtype 7 pointsize 1.0 linecolor rgb '#1f5fbf' title 'tt table'\n"
+    return $script
+}
+
 # OUTPUT
 
 # Reads the run, draws the plots and writes datasheet.md, all in a scratch folder first, so
@@ -1079,6 +1274,10 @@ proc datasheet::generate {folder output config_path root} {
         if {[llength [dict get $run cal]]} {
             Gnuplot [PlotCal $run $scratch] $scratch
             lappend drawn datasheet_cal.png
+        }
+        if {[dict size [dict get $run qamrun]]} {
+            Gnuplot [PlotQam $run $scratch] $scratch
+            lappend drawn datasheet_qam.png
         }
         WriteData [file join $scratch datasheet.md] [list [string trimright [markdown $run $drawn] \n]]
         foreach name $plots {

@@ -1,12 +1,13 @@
 package require Tcl 8.6
 
 source [file join [file dirname [info script]] lahmeas.tcl]
+source [file join [file dirname [info script]] qam.tcl]
 source [file join [file dirname [info script]] mc.tcl]
 
 namespace eval model {
     namespace export sweep_currents trim_table compress fit_compression \
         am_pm fit_am_pm load_points envelope model_card dbm read_band \
-        qam_levels reset_table search_table format_table read_table
+        search_table format_table fit_cross
 }
 
 proc model::CheckNumber {name value} {
@@ -312,15 +313,16 @@ proc model::envelope {fit ci cq} {
 
 # Input current {ci cq} of a signed code pair, the Q axis through the trim gain gq. The
 # tables dict holds the amplitudes ip im qp qm and, where known, each DAC's phase against
-# its own axis in pip pim pqp pqm (radians, zero where absent).
-proc model::code_current {tables gq i q} {
+# its own axis in pip pim pqp pqm (radians, zero where absent). Each axis is then turned by
+# cross (radians) times the other axis's share of the summed squared axis currents.
+proc model::code_current {tables gq i q {cross 0.0}} {
     foreach value [list $i $q] {
         if {![string is integer -strict $value] || abs($value) > 15} {
             error "a code is a signed magnitude of at most 15, got $value"
         }
     }
-    set re 0.0
-    set im 0.0
+    CheckNumber "cross-axis turn" $cross
+    set axes {0.0 0.0 0.0 0.0}
     foreach dac {ip im qp qm} code [list $i [expr {-$i}] $q [expr {-$q}]] axis {0 2 1 3} scale [list 1.0 1.0 $gq $gq] {
         if {$code <= 0} {
             continue
@@ -330,10 +332,73 @@ proc model::code_current {tables gq i q} {
         if {[dict exists $tables p$dac]} {
             set phase [expr {$phase + [lindex [dict get $tables p$dac] $code]}]
         }
-        set re [expr {$re + $amplitude * cos($phase)}]
-        set im [expr {$im + $amplitude * sin($phase)}]
+        set slot [expr {$axis % 2 == 0 ? 0 : 2}]
+        lset axes $slot [expr {[lindex $axes $slot] + $amplitude * cos($phase)}]
+        lset axes $slot+1 [expr {[lindex $axes $slot+1] + $amplitude * sin($phase)}]
     }
-    return [list $re $im]
+
+    # cross-axis turn
+    lassign $axes ir ii qr qi
+    set power_i [expr {$ir * $ir + $ii * $ii}]
+    set power [expr {$power_i + $qr * $qr + $qi * $qi}]
+    set share_i [expr {$power > 0 ? $power_i / $power : 0.5}]
+    set turn_i [expr {$cross * (1.0 - $share_i)}]
+    set turn_q [expr {$cross * $share_i}]
+    return [list \
+        [expr {$ir * cos($turn_i) - $ii * sin($turn_i) + $qr * cos($turn_q) - $qi * sin($turn_q)}] \
+        [expr {$ir * sin($turn_i) + $ii * cos($turn_i) + $qr * sin($turn_q) + $qi * cos($turn_q)}]]
+}
+
+# Cross-axis turn of the model fitted to points {i q re im} measured on transistors at
+# signed code pairs, with the run's common rotation and gain removed as lahmeas::evm_percent
+# removes them. A scan in steps of 0.25 degrees from -30 to 30 degrees is refined by golden
+# sections. Returns a dict with cross (radians) and rms_pct.
+proc model::fit_cross {fit tables gq points} {
+    if {[llength $points] < 3} {
+        error "the cross-axis fit needs at least three points, got [llength $points]"
+    }
+    set measured {}
+    foreach point $points {
+        if {[llength $point] != 4} {
+            error "a cross-axis point is {i q re im}, got {$point}"
+        }
+        lassign $point i q re im
+        CheckNumber "measured re" $re
+        CheckNumber "measured im" $im
+        lappend measured [list $re $im]
+    }
+    set degree [expr {acos(-1.0) / 180.0}]
+    set best_turn 0.0
+    set best Inf
+    for {set step -120} {$step <= 120} {incr step} {
+        set turn [expr {0.25 * $step * $degree}]
+        set error [CrossError $fit $tables $gq $points $measured $turn]
+        if {$error < $best} {
+            set best $error
+            set best_turn $turn
+        }
+    }
+    set low [expr {$best_turn - 0.25 * $degree}]
+    set high [expr {$best_turn + 0.25 * $degree}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 40} {incr round} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[CrossError $fit $tables $gq $points $measured $a] < [CrossError $fit $tables $gq $points $measured $b]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    set turn [expr {($low + $high) / 2.0}]
+    return [dict create cross $turn rms_pct [CrossError $fit $tables $gq $points $measured $turn]]
+}
+
+proc model::CrossError {fit tables gq points measured turn} {
+    set modelled [lmap point $points {
+        envelope $fit {*}[code_current $tables $gq [lindex $point 0] [lindex $point 1] $turn]
+    }]
+    return [lahmeas::evm_percent $measured $modelled]
 }
 
 # MODEL CARD
@@ -341,7 +406,7 @@ proc model::code_current {tables gq i q} {
 # A .model line for lah_env from the four code tables (dict ip im qp qm, and the phase
 # tables pip pim pqp pqm where known), the trim table of trim_table and the compression,
 # band and AM-PM figures.
-proc model::model_card {name tables trim gain asat p band {c1 0.0} {c2 0.0}} {
+proc model::model_card {name tables trim gain asat p band {c1 0.0} {c2 0.0} {cross 0.0}} {
     set words [list .model $name lah_env]
     foreach dac {ip im qp qm} {
         if {![dict exists $tables $dac] || [llength [dict get $tables $dac]] != 16} {
@@ -372,7 +437,7 @@ proc model::model_card {name tables trim gain asat p band {c1 0.0} {c2 0.0}} {
         incr code
     }
     lappend words [format "gth=%.7f" [dict get $trim half]]
-    foreach {key value} [list gain $gain asat $asat p $p band $band pm1 $c1 pm2 $c2] {
+    foreach {key value} [list gain $gain asat $asat p $p band $band pm1 $c1 pm2 $c2 pmx $cross] {
         CheckNumber $key $value
         lappend words [format "%s=%.6g" $key $value]
     }
@@ -499,24 +564,12 @@ proc model::map_trim {trim rf_low rf_high} {
 # The entry is 8 si + 4 li + 2 sq + lq (sign 1 negative, level 1 outer), as lah_ctrl indexes
 # its table, and holds the signed codes sent on I and Q.
 
-# Ideal point {I Q} of each entry, levels +-1 and +-3
-proc model::qam_levels {} {
-    set points {}
-    for {set entry 0} {$entry < 16} {incr entry} {
-        set i [expr {($entry & 8 ? -1 : 1) * ($entry & 4 ? 3 : 1)}]
-        set q [expr {($entry & 2 ? -1 : 1) * ($entry & 1 ? 3 : 1)}]
-        lappend points [list $i $q]
-    }
-    return $points
-}
-
-# The mapping that reset loads: levels 1 and 3 as codes 5 and 15
-proc model::reset_table {} {
-    return [lmap point [qam_levels] {lmap level $point {expr {5 * $level}}}]
+proc model::Cross {fit} {
+    return [expr {[dict exists $fit cross] ? [dict get $fit cross] : 0.0}]
 }
 
 proc model::Outputs {fit tables gq table} {
-    return [lmap pair $table {envelope $fit {*}[code_current $tables $gq {*}$pair]}]
+    return [lmap pair $table {envelope $fit {*}[code_current $tables $gq {*}$pair [Cross $fit]]}]
 }
 
 proc model::Codes {} {
@@ -542,16 +595,6 @@ proc model::Nearest {values target} {
     return $best
 }
 
-# Mean output power in dBm into 50 ohm of points {yi yq} in volts
-proc model::mean_dbm {points} {
-    set sum 0.0
-    foreach point $points {
-        lassign $point yi yq
-        set sum [expr {$sum + $yi * $yi + $yq * $yq}]
-    }
-    return [dbm [expr {sqrt($sum / [llength $points])}]]
-}
-
 # Table of signed codes whose model outputs come closest to the 16-QAM points with a unit
 # level of amplitude volts, by lahmeas::evm_percent. Each entry first takes the code pair
 # nearest its target, with the targets turned by -8 to 8 degrees in steps of 1 and the
@@ -562,13 +605,13 @@ proc model::search_table {fit tables gq amplitude} {
     if {$amplitude <= 0} {
         error "the unit level must be a positive amplitude, got $amplitude"
     }
-    set sent [qam_levels]
+    set sent [qam::points]
 
     # every code pair, at index 31 (i + 15) + q + 15
     set outputs {}
     for {set i -15} {$i <= 15} {incr i} {
         for {set q -15} {$q <= 15} {incr q} {
-            lappend outputs [envelope $fit {*}[code_current $tables $gq $i $q]]
+            lappend outputs [envelope $fit {*}[code_current $tables $gq $i $q [Cross $fit]]]
         }
     }
     set axis_i [lmap i [Codes] {lindex $outputs [expr {31 * ($i + 15) + 15}] 0}]
@@ -636,7 +679,7 @@ proc model::search_table {fit tables gq amplitude} {
                     continue
                 }
                 set trial $points
-                lset trial $entry [envelope $fit {*}[code_current $tables $gq $ni $nq]]
+                lset trial $entry [envelope $fit {*}[code_current $tables $gq $ni $nq [Cross $fit]]]
                 set trial_evm [lahmeas::evm_percent $trial $sent]
                 if {$trial_evm < $evm - 1e-12} {
                     set evm $trial_evm
@@ -649,7 +692,7 @@ proc model::search_table {fit tables gq amplitude} {
             }
         }
     }
-    return [dict create table $table evm_pct $evm pout_dbm [mean_dbm $points]]
+    return [dict create table $table evm_pct $evm pout_dbm [qam::power_dbm $points]]
 }
 
 # Text of a table file: the header, then one line an entry. make qam-table keeps the tt
@@ -669,57 +712,6 @@ proc model::format_table {table corner} {
         incr entry
     }
     return "[join $lines \n]\n"
-}
-
-# Reads a table file of lines holding the entry, the I code and the Q code. Every entry from
-# 0 to 15 must appear once, with signed codes of at most 15. Lines starting with # are
-# comments.
-proc model::read_table {path} {
-    if {![file readable $path]} {
-        error "table file $path is missing or unreadable"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set codes [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$path line $line_number has [llength $fields] fields, expected entry, I code and Q code"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?[0-9]+$} $field]} {
-                error "$path line $line_number: $field is not a whole number"
-            }
-        }
-        lassign [lmap field $fields {scan $field %d}] entry i q
-        if {$entry < 0 || $entry > 15} {
-            error "$path line $line_number: entry $entry is outside 0 to 15"
-        }
-        if {[dict exists $codes $entry]} {
-            error "$path line $line_number repeats entry $entry"
-        }
-        foreach code [list $i $q] {
-            if {abs($code) > 15} {
-                error "$path line $line_number: code $code is outside -15 to 15"
-            }
-        }
-        dict set codes $entry [list $i $q]
-    }
-    set table {}
-    for {set entry 0} {$entry < 16} {incr entry} {
-        if {![dict exists $codes $entry]} {
-            error "$path has no entry $entry"
-        }
-        lappend table [dict get $codes $entry]
-    }
-    return $table
 }
 
 # CAL RECORDS

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval qam {
-    namespace export entry_point reset_table read_table sequence stimulus power_dbm
+    namespace export entry_point points reset_table read_table sequence stimulus power_dbm
 }
 
 proc qam::IsNumber {value} {
@@ -25,6 +25,15 @@ proc qam::entry_point {entry} {
     if {$entry & 8} { set i [expr {-$i}] }
     if {$entry & 2} { set q [expr {-$q}] }
     return [list $i $q]
+}
+
+# Ideal points of the 16 entries in entry order
+proc qam::points {} {
+    set points {}
+    for {set entry 0} {$entry < 16} {incr entry} {
+        lappend points [entry_point $entry]
+    }
+    return $points
 }
 
 # The mapping that reset loads, levels 1 and 3 as codes 5 and 15

@@ -281,6 +281,40 @@ test pads-2.1 {no measured pad voltage fails} -body {
     datasheet::pads $run
 } -returnCodes error -match glob -result {no row measured the pad voltage*}
 
+# 16-QAM
+
+test qam-1.1 {figures and table of each qam_table corner} -body {
+    set runs [datasheet::read_qam_table [file join $cases datasheet_run lahstack spec qam_table] $corners]
+    list [lsort [dict keys $runs]] [dict get $runs tt evm_table_pct] [dict get $runs ss_cold evm_tt_table_pct] \
+        [lindex [dict get $runs tt table] 5] [lindex [dict get $runs ss_cold table] 5] [lindex [dict get $runs tt table] 12]
+} -result {{ss_cold tt} 1.769 2.104 {15 15} {13 14} {-14 4}}
+
+test qam-1.2 {a garbled found table fails} -body {
+    datasheet::read_qam_table [file join $cases datasheet_qam_bad] $corners
+} -returnCodes error -match glob -result {qam_table run tt: *line 12 field 1x is not a whole number}
+
+test qam-1.3 {a folder of no known corner fails} -body {
+    datasheet::read_qam_table [file join $cases datasheet_run lahstack spec] $corners
+} -returnCodes error -match glob -result {qam_table run folder * is not a known corner}
+
+test qam-1.4 {qamrun figures and both passes in entry order} -body {
+    set run [datasheet::read_qamrun [file join $cases datasheet_run lahstack spec qamrun tt]]
+    list [dict get $run evm_reset_pct] [dict get $run evm_table_pct] [dict get $run trim_code] \
+        [lindex [dict get $run points reset] 1] [lindex [dict get $run points table] 14]
+} -result {6.647 2.512 14 {1 3 1.12000 2.89200} {-3 -1 -2.98200 -1.02000}}
+
+test qam-1.5 {a pass with a point missing fails} -body {
+    datasheet::read_qamrun [file join $cases datasheet_qamrun_short]
+} -returnCodes error -match glob -result {*line 26 is not the next point of a pass: table  9*}
+
+test qam-1.6 {the 16-QAM section gives the tables and the EVM at each corner} -body {
+    set text [datasheet::markdown [case_run] {datasheet_qam.png}]
+    list [regexp {\| 5 \| \(3, 3\) \| 15, 15 \| [-0-9]+, [-0-9]+ \| 13, 14 \| 15, 15 \|} $text] \
+        [regexp {\| EVM through the tt table, % \| qam_table, model \| [^|]*\| 1.769 \| [^|]*\|} $text] \
+        [regexp {\| EVM through the tt table, % \| qamrun, [^|]* \| [^|]*\| 2.512 \| [^|]*\|} $text] \
+        [string match {*datasheet_qam.png*} $text]
+} -result {1 1 1 1}
+
 # PLOT DATA
 
 proc scratch_folder {} {
@@ -330,6 +364,17 @@ test plot-1.3 {DAC amplitudes by code, one panel a corner that ran} -setup {
 } -cleanup {
     file delete -force $folder
 } -result {17 {15 0.750000 0.735000 0.765000 0.751000} 1 1}
+
+test plot-1.4 {constellation points of both passes} -setup {
+    set folder [scratch_folder]
+} -body {
+    set script [datasheet::PlotQam [case_run] $folder]
+    set lines [split [read_text [file join $folder qam_table.txt]] \n]
+    list [llength $lines] [lindex $lines 4] [regexp {qam_reset.txt' using 3:4 [^,]* title 'reset table'} $script] \
+        [regexp {qam_table.txt' using 3:4 [^\n]* title 'tt table'} $script]
+} -cleanup {
+    file delete -force $folder
+} -result {16 {3 1 2.98200 1.02000} 1 1}
 
 # SCRIPT
 

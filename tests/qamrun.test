@@ -20,6 +20,11 @@ test entry-2 {an entry out of range fails} -body {
     qam::entry_point 16
 } -returnCodes error -match glob -result {*0 to 15, got 16}
 
+test entry-3 {the 16 points in entry order} -body {
+    set points [qam::points]
+    list [llength $points] [lindex $points 4] [lindex $points 11]
+} -result {16 {3 1} {-1 -3}}
+
 test reset-1 {the reset table sends levels 1 and 3 as codes 5 and 15} -body {
     set table [qam::reset_table]
     list [llength $table] [lindex $table 3] [lindex $table 12]

@@ -10,13 +10,18 @@ by its own phase at that code,
 
     x = aIp(cI+) e^(j pIp) - aIm(cI-) e^(j pIm) + j g(trim, half) (aQp(cQ+) e^(j pQp) - aQm(cQ-) e^(j pQm))
 
-and the output into 50 ohm is y = G(|x|) exp(j Phi(|x|)) x/|x| with
+Each axis is then turned in proportion to the other axis's share of the drive,
+
+    x' = xI exp(j k wQ) + xQ exp(j k wI),  wI = |xI|^2 / (|xI|^2 + |xQ|^2),  wQ = 1 - wI
+
+where xI and xQ are the I and Q terms of x and k is the cross-axis turn. The output into
+50 ohm is y = G(|x'|) exp(j Phi(|x'|)) x'/|x'| with
 
     G(r) = g r / (1 + (g r / Asat)^(2p))^(1/2p)
     Phi(r) = c1 u + c2 u^2,  u = g r
 
-u is the output amplitude that the stack would give at small signal. env is G(|x|), so the
-phases touch neither the detector nor the calibration.
+u is the output amplitude that the stack would give at small signal. env is G(|x'|). A
+single axis is never turned, so the phases touch neither the detector nor the calibration.
 
 The detector decides for hold A when 20 log10(A/B) + band > 0, where the band is the signed
 offset of the envelope detector, preamp and comparator referred to the drive.
@@ -28,6 +33,7 @@ offset of the envelope detector, preamp and comparator referred to the drive.
 | gt0 to gt31, gth | gain of the Q reference at each trim code relative to 10000, and the step that the half cell adds | model_trim (DC) bent onto model_rf at trims 0 and 31 |
 | gain, asat, p | transimpedance, saturated amplitude and knee of the stack and board | model_load: I+ = Q+ at codes 4, 8, 11 and 13 into the board |
 | pm1, pm2 | AM-PM of the stack and board, c1 (rad/V) and c2 (rad/V^2) | model_load: phase at I+ = Q+ at codes 4, 8, 11 and 13 |
+| pmx | cross-axis turn k (rad) | model_load: I 15 with Q +-5 and I +-5 with Q 15, against I+ = Q+ from code 8 |
 | band | detector offset (dB of drive, positive for hold A) | the bisection of make mc, four halvings at 20 ps |
 | vth, vhigh | logic threshold and decision level | vdd_lo of the corner |
 
@@ -48,8 +54,9 @@ blocks as schematics). It runs these decks:
   Q-. The bench stops if Q+ at code 12 is not within 30 degrees of a quarter turn ahead of I+.
 - model_trim sweeps the trim at DC with Q+ at code 12, then the half cell at trim 16, then all
   DACs at code 0 at trims 0 and 31 for the idle current.
-- model_load steps I+ = Q+ through codes 4, 8, 11, 13 and 15 into the bench board, 35 ns a
-  code, and reads the output amplitude and phase over 8 LO cycles at the end of each step.
+- model_load steps I+ = Q+ through codes 4, 8, 11, 13 and 15 into the bench board, then the
+  mixed levels (15, 5), (15, -5), (5, 15) and (-5, 15), 35 ns a step, and reads the output
+  amplitude and phase over 8 LO cycles at the end of each step.
 
 g, Asat and p are fitted by least squares on log y to the four reduced codes, and c1 and c2
 to the phase of the same four steps (AM-PM below). The full-code point (I+ = Q+ = 15) is then
@@ -109,6 +116,28 @@ parabola is not meant beyond full code, which no code reaches.
 
 The detector sees only env = G(|x|), so neither the phase tables nor Phi change the
 calibration, and a single DAC's amplitude is that of its table.
+
+## Cross-axis turn
+
+The first table searched on the model lowered the EVM on transistors from 6.6 % to 4.4 % at
+tt only (doc/notes/qam_table_transistors.md). At the mixed points of 16-QAM, where one axis
+sits at the inner level and the other at the outer, the transistors turn the inner
+component ahead of the outer one by about 7 degrees. (3, 1) and (3, -1) then differ in their
+I coordinate by a quarter of the inner level. The phase tables come from single DACs with
+the drains on the supply, and the AM-PM from I+ = Q+, so no fitted run had unequal axes,
+and the model turned the whole vector alike. A run of the whole transmitter at tt into the
+board with single axes and mixed levels showed the same turn of the smaller axis, and about
+5 degrees between a single axis and both axes together.
+
+The term above turns each axis by k times the other axis's share of the drive. A single
+axis is left alone, equal axes turn together by k/2, which phase0 takes up, and at (3, 1)
+the inner axis turns by 0.9 k and the outer by 0.1 k. k is fitted after the AM-PM, by a scan
+in steps of a quarter degree over +-30 degrees refined by golden sections, to the four mixed
+steps of model_load and the I+ = Q+ steps from code 8 to full code, as the EVM of the
+measured points against the model's with the common rotation and gain removed
+(cross_fit_rms_pct). The AM-PM is then fitted again against the turned x, for its phase0.
+The term is empirical. We have not traced the turn to a device, and it holds one number for
+all mixed levels.
 
 ## 16-QAM table
 
