@@ -10,9 +10,13 @@ all: rtl model
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
 
-build/rtl/%.vvp: rtl/%.sv rtl/lah_ctrl.sv
+build/rtl/lah_ctrl_qam_cosim.vvp: rtl/lah_ctrl_qam_cosim.sv rtl/lah_ctrl.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s $* -o $@ $< rtl/lah_ctrl.sv
+	iverilog -g2012 -s lah_ctrl_qam_cosim -o $@ $^
+
+build/rtl/lah_ctrl_cosim.vvp: rtl/lah_ctrl_cosim.sv rtl/lah_ctrl_qam_cosim.sv rtl/lah_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s lah_ctrl_cosim -o $@ $^
 
 # ENVELOPE MODEL
 OSDI := build/model/lah_env.osdi

@@ -293,6 +293,18 @@ proc write_card {tables trim gain asat p band {c1 0.0} {c2 0.0} {cross 0.0}} {
         "$card+ vth=[expr {$vdd_lo / 2.0}] vhigh=$vdd_lo\n"
 }
 
+# The whole model at the corner, its card written; a dict of tables, trim, band and fit
+proc fitted_model {} {
+    set tables [rf_tables all]
+    set trim [trim_table $tables]
+    set band [detector_band]
+    set measured [loaded_points]
+    set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
+    dict with fit {}
+    write_card $tables $trim $gain $asat $p $band $c1 $c2 $cross
+    return [dict create tables $tables trim $trim band $band fit $fit]
+}
+
 # SCALE CHOICE
 # The highest mean output power among the unit levels whose EVM lies within 0.5 % of the
 # lowest EVM of the sweep. Returns that level's search.
@@ -381,13 +393,9 @@ switch $mode {
         puts [format "worst_fraction = %.4f" $worst_fraction]
     }
     qam {
-        set tables [rf_tables all]
-        set trim [trim_table $tables]
-        set band [detector_band]
-        set measured [loaded_points]
-        set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
+        set model [fitted_model]
+        dict with model {}
         dict with fit {}
-        write_card $tables $trim $gain $asat $p $band $c1 $c2 $cross
 
         # 16-QAM at levels 1 and 3, as codes 5 and 15
         set symbols {}
@@ -404,13 +412,9 @@ switch $mode {
         puts [format "evm_pct = %.3f" [lahmeas::evm_percent $constellation $sent]]
     }
     qam_table {
-        set tables [rf_tables all]
-        set trim [trim_table $tables]
-        set band [detector_band]
-        set measured [loaded_points]
-        set fit [cross_fit $tables $measured [compression_fit $tables $measured]]
+        set model [fitted_model]
+        dict with model {}
         dict with fit {}
-        write_card $tables $trim $gain $asat $p $band $c1 $c2 $cross
 
         # trim reached by the calibration
         set result [calibrate {}]
