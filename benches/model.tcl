@@ -334,7 +334,7 @@ switch $mode {
         write_card $tables $trim $gain $asat $p 0.0 $c1 $c2 $cross
         set log [model_deck model_full]
         set pout_model [mc::read_echo $log pout_model_dbm]
-        set phase_model [wrapped [expr {[mc::read_echo $log phase_model_rad] - [input_phase $tables 15]}]]
+        set phase_model [wrapped [expr {[mc::read_echo $log phase_model_rad] - [input_phase $tables 15 $cross]}]]
         set pout [model::dbm [lindex $measured 4 0]]
         set degree [expr {180.0 / acos(-1.0)}]
         puts [format "pout_dbm = %.4f" $pout]
