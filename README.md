@@ -120,6 +120,25 @@ search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK s
 The detector benches first run the transmitter at I+ code 12 and drive the drains with the
 amplitude that gives (0.80, 0.90 and 0.95 V a side at ss_cold, tt and ff_hot).
 
+With qam high, lah_ctrl maps 16-QAM symbols through a 16-entry table of code pairs that the
+microcontroller writes through a synchronous port (Logic). qam_table fits the envelope model
+at each corner, its cross-axis turn included, and searches the table's codes for the lowest
+EVM. qamrun sends the 16 symbols through the whole transmitter on transistors after the wake
+calibration, once through the reset table and once through the tt table of
+`benches/qam_table_tt.txt`, written by the bench through the port. These figures come from
+`signoff sim` runs of each bench with the table of commit b9d25a4, lah_core extracted (16-QAM
+on transistors, Envelope model):
+
+| 16-QAM EVM after calibration, % | Limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| Through the reset table (qamrun) | | 5.46 | 6.65 | 7.62 |
+| Through the tt table (qamrun, row qam_transistor at tt) | at most 3 | 1.99 | 2.28 | 3.02 |
+| Through the table found at the corner (qam_table, model, row qam_table_model) | at most 2.5 | 1.56 | 1.77 | 1.16 |
+| Through the tt table (qam_table, model) | | 2.33 | 1.77 | 2.33 |
+
+qamrun runs at tt in CI, and `make qamrun-corners` runs it at ss_cold and ff_hot. The table
+costs 0.43 dB of mean output power on transistors (8.35 against 8.78 dBm at tt).
+
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast
 transistors with high resistors and capacitors at low supply) are in `doc/corners.md`, the

@@ -49,6 +49,12 @@ The table is written through a synchronous port:
 The table is reloaded by the synchronized reset, so a pulse on rst_n that spans no clock edge
 also restores the uncorrected constellation.
 
+The transistor benches run lah_ctrl in ngspice d_cosim through one of two wrappers.
+`rtl/lah_ctrl_qam_cosim.sv` carries every input, the table port included, in a 26-bit input
+vector (qamrun). `rtl/lah_ctrl_cosim.sv` holds it with qam, table_write, table_address and
+table_data low, and its 14-bit vector serves txrun, the detector benches and the model's
+calibration.
+
 ## Testbench
 
 `benches/logic.tcl` compiles and runs three Icarus benches from `benches/logic/` and prints

@@ -165,35 +165,32 @@ the output at I = Q = 15 over 3 sqrt(2), in steps of 0.005. Because the codes ar
 EVM does not grow smoothly with A. It jumps between tables, and a larger A can give a lower
 EVM. We take the highest mean output power among the levels whose EVM lies within 0.5 %
 of the lowest EVM of the sweep. Half a percent is small against the row of 2.5 %, and at tt
-it buys 1.5 dB of mean power. The sweep at tt, each line the level at which the search
-first returns a new table (the levels between repeat the table above them, and none appears
-above 1.02):
+it buys 1 dB of mean power over the lowest EVM. The sweep at tt, each line a level at which
+the search returns a new table:
 
 | Level against the reach | EVM, % | Mean output power, dBm |
 |---|---|---|
-| 0.600 | 2.31 | 3.84 |
-| 0.605 | 2.92 | 4.23 |
-| 0.635 | 3.36 | 4.67 |
-| 0.640 | 3.25 | 4.91 |
-| 0.670 | 2.83 | 5.27 |
-| 0.675 | 2.49 | 5.45 |
-| 0.715 | 2.48 | 5.76 |
-| 0.730 | 2.41 | 5.93 |
-| 0.745 | 2.17 | 6.20 |
-| 0.785 | 2.54 | 6.46 |
-| 0.790 | 2.37 | 6.61 |
-| 0.810 | 1.21 | 7.02 |
-| 0.870 | 2.12 | 7.31 |
-| 0.880 | 2.30 | 7.47 |
-| 0.900 | 2.50 | 7.61 |
-| 0.905 | 2.42 | 7.75 |
-| 0.910 | 1.64 | 7.93 |
-| 0.945 | 1.64 | 8.14 |
-| 0.980 | 1.59 | 8.50 (taken) |
-| 1.020 | 2.42 | 8.72 |
+| 0.600 | 2.33 | 3.83 |
+| 0.620 | 2.28 | 4.67 |
+| 0.680 | 2.05 | 5.41 |
+| 0.725 | 2.34 | 5.89 |
+| 0.750 | 2.42 | 6.06 |
+| 0.775 | 2.51 | 6.39 |
+| 0.815 | 2.03 | 6.90 |
+| 0.820 | 1.63 | 6.94 |
+| 0.840 | 1.59 | 7.15 |
+| 0.865 | 1.42 | 7.45 |
+| 0.930 | 1.67 | 7.99 |
+| 0.955 | 1.69 | 8.26 |
+| 0.990 | 1.77 | 8.43 (taken) |
+| 1.000 | 1.95 | 8.48 |
+| 1.015 | 2.09 | 8.55 |
+| 1.020 | 2.25 | 8.61 |
 
-These are the lines of `make qam-table` on commit b4b3ac9 (tt, 2.7 V, trim 14 with the half
-cell), from the model fitted on the extracted core.
+Some levels between these and above 1.02 give tables that appeared already, and the table
+lines of the run repeat above 1.02. These are the lines of the qam_table bench at tt
+(2.7 V, trim 14 with the half cell) on the model of commit b9d25a4, fitted on the extracted
+core, the run whose table is committed as benches/qam_table_tt.txt.
 
 The bench then runs the model in ngspice after the calibration with the 16 symbols through
 the reset table, through the table found, and through benches/qam_table_tt.txt, and prints
@@ -225,75 +222,78 @@ In the clean-clone run of commit 3304b28, model_agree took 374 to 432 CPU second
 of which the band's six bisection steps take about 33 s, and 81 to 133 s in CI, where
 eight runs share the machine. trim_step took 78 s.
 
-qam_table took 455 CPU seconds of ngspice at tt in `make qam-table` on commit b4b3ac9, with
-the machine shared. The two scale sweeps take about 85 s more in Tcl (timed on their own on
+qam_table took 457 to 536 CPU seconds of ngspice a corner in the runs of Results, with the
+machine shared, and model_load, with its four mixed steps, runs 310 ns where it ran 170 ns. The two scale sweeps take about 85 s more in Tcl (timed on their own on
 the card of that run).
 
 ## Results
 
-### AM-PM and the 16-QAM table
+### AM-PM, cross-axis turn and the 16-QAM table
 
 The figures of this part come from the model fitted on the extracted core (lah_core
 extracted, the other blocks as schematics), in runs of `signoff sim signoff/lahstack.toml
-BENCH --corner CORNER` from the worktree. model_agree runs at 2.4 V, as its row does, on
-commit 12e6f4f.
+BENCH --corner CORNER` on the model of commit b9d25a4. model_agree runs at 2.4 V, as its
+row does, and qam_table at each corner's own supply (2.4 V at ss_cold, 2.7 V at tt, 3.0 V
+at ff_hot).
 
 | Figure (model_agree) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| I+ at code 4 against code 12, degrees (phase_ip4_deg) | -5.92 | -4.66 | -2.85 |
-| c1, degrees/V (pm1_deg_per_v) | 3.27 | 4.88 | -0.24 |
+| c1, degrees/V (pm1_deg_per_v) | 3.27 | 4.87 | -0.25 |
 | c2, degrees/V^2 (pm2_deg_per_v2) | -4.76 | -7.15 | -4.47 |
 | Phase fit over codes 4 to 13, rms degrees | 0.006 | 0.015 | 0.069 |
+| Cross-axis turn, degrees (cross_deg) | 6.28 | 8.10 | 9.17 |
+| Cross-axis fit, rms % (cross_fit_rms_pct) | 1.76 | 1.83 | 1.71 |
 | Full-code phase on transistors, degrees (phase_full_deg) | -2.76 | -4.85 | -7.10 |
-| Full-code phase of the model, degrees (phase_full_model_deg) | -2.64 | -5.19 | -7.72 |
-| Model against transistors, dB (row model_agree, at most 0.5) | 0.097 | 0.096 | 0.086 |
+| Full-code phase of the model, degrees (phase_full_model_deg) | -2.65 | -5.22 | -7.74 |
+| Model against transistors, dB (row model_agree, at most 0.5) | 0.106 | 0.106 | 0.095 |
 
 The full-code phases are against the small-signal phase of each corner's fit, and the
-full-code point is never fitted. The power rows read 0.098, 0.094 and 0.081 dB before the
-phases were added (run of dc58d84 below). The drive r is now the magnitude of the phasor
-sum, which moves the compression fit a little.
-
-qam_table runs at each corner's own supply (2.4 V at ss_cold, 2.7 V at tt, 3.0 V at ff_hot),
-on commit 67ff3d2, which holds the tt table that `make qam-table` found on commit b4b3ac9.
+full-code point is never fitted. The power rows read 0.097, 0.096 and 0.086 dB before the
+cross-axis turn (commit 12e6f4f), and 0.098, 0.094 and 0.081 dB before the phases (run of
+dc58d84 below).
 
 | Figure (qam_table) | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | Trim found, half cell | 14, on | 14, on | 14, on |
-| EVM through the reset table, % (evm_reset_pct) | 4.391 | 5.474 | 6.230 |
-| EVM through the table found, % (row qam_table_model, at most 2.5) | 1.566 | 1.589 | 1.356 |
-| EVM through the tt table, % (evm_tt_table_pct) | 1.566 | 1.589 | 2.106 |
+| Cross-axis turn, degrees (cross_deg) | 6.28 | 7.79 | 8.59 |
+| EVM through the reset table, % (evm_reset_pct) | 4.352 | 5.501 | 6.675 |
+| EVM through the table found, % (row qam_table_model, at most 2.5) | 1.556 | 1.769 | 1.164 |
+| EVM through the tt table, % (evm_tt_table_pct) | 2.332 | 1.769 | 2.334 |
 | Symbol errors, reset, found and tt table | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| Mean output power, reset table, dBm | 7.939 | 8.840 | 9.142 |
-| Mean output power, table found, dBm | 7.591 | 8.498 | 8.649 |
-| Mean output power, tt table, dBm | 7.591 | 8.498 | 8.802 |
-| Level taken, of the reach | 0.980 | 0.980 | 0.965 |
+| Mean output power, reset table, dBm | 7.939 | 8.840 | 9.140 |
+| Mean output power, table found, dBm | 7.345 | 8.431 | 8.538 |
+| Mean output power, tt table, dBm | 7.526 | 8.431 | 8.734 |
+| Level taken, of the reach | 0.945 | 0.990 | 0.950 |
 | Quantisation floor, % (evm_quantisation_pct) | 0.206 | 0.400 | 1.085 |
 
-At tt the table found is the tt table itself, and at ss_cold the search finds the same
-16 code pairs, so one table serves both. At ff_hot its own table is better by 0.75 % and
-the tt table reads 2.106 %, within the row although no row holds it. The EVM of the table
-found in ngspice equals that of the search in Tcl (evm_search_pct) to the third decimal at
-every corner, which checks that the search computes what lah_env does. The table costs
-0.3 to 0.5 dB of mean output power against the reset table.
+The tt run is the one whose table is committed, so its tt table is the table found; that
+run itself read the table committed before it, at 2.554 %. The EVM of the table found in
+ngspice equals that of the search in Tcl (evm_search_pct) to the third decimal at every
+corner, which checks that the search computes what lah_env does. The table costs 0.4 to
+0.6 dB of mean output power against the reset table. On transistors the tt table reads
+2.279 % at tt (row qam_transistor), 1.993 % at ss_cold and 3.024 % at ff_hot (16-QAM on
+transistors).
 
-The first form of the search let the targets' rotation follow the points chosen in place
-of trying every degree from -8 to 8, and swept the level to 1.05 only. It found 1.645 % at 8.14 dBm at tt, 1.566 % at 7.59 dBm at ss_cold and 1.356 % at 8.65 dBm at
-ff_hot, and the tt table of that search read 2.586 % at ss_cold and 1.917 % at ff_hot (the
-bench of commit 12e6f4f at each corner).
+The turn at 2.7 V (qam_table, 7.79 degrees) and at 2.4 V (model_agree, 8.10 degrees) differ
+at tt by the supply alone, since both fit the same steps of model_load.
+
+Before the cross-axis turn (commit 67ff3d2), the tables found read 1.566, 1.589 and 1.356 %
+on the model at ss_cold, tt and ff_hot, and the tt table of that model read 4.377 % on
+transistors at tt. The first form of the search, which let the targets' rotation follow the
+points chosen in place of trying every degree from -8 to 8 and swept the level to 1.05 only,
+found 1.645 %, 1.566 % and 1.356 % (commit 12e6f4f).
 
 qam, the stretch row evm_16qam, read 5.474 % at tt on commit 12e6f4f against 4.886 % on
 commit 857cb6a, before the phases were added. On the model card of the tt run of
-`make qam-table`, in Tcl,
-the reset table reads 4.971 % with neither the phase tables nor Phi, 5.008 % with the phase
-tables alone, 5.601 % with Phi alone and 5.474 % with both. AM-PM adds about half a percent,
-and the refit of the compression on the phasor drive 0.09 %.
+`make qam-table` on that commit, in Tcl, the reset table reads 4.971 % with neither the
+phase tables nor Phi, 5.008 % with the phase tables alone, 5.601 % with Phi alone and
+5.474 % with both. The model with the cross-axis turn reads 5.501 % through the reset table
+at tt (qam_table above). On transistors the reset table reads 6.647 % at tt.
 
-The model's best table stays well above the quantisation floor. On the same card, with the
-phase tables set to zero and compression and Phi kept, the same sweep in Tcl finds
-1.46 % at best, so most of what the table leaves is the whole-code grid meeting a compressed
-and turned constellation. At the inner level one code moves a point by about 14 degrees, or
-a quarter of its amplitude. The linear floor, on the other hand, finds a level at which the
-grid fits the DACs' own steps.
+The model's best table stays well above the quantisation floor, because the whole-code grid
+meets a compressed and turned constellation. At the inner level one code moves a point by
+about 14 degrees, or a quarter of its amplitude. The linear floor, on the other hand, finds a
+level at which the grid fits the DACs' own steps.
 
 ### Earlier runs
 

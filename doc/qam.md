@@ -72,44 +72,45 @@ their entry. A table numbered in another order or with I and Q swapped fails on 
 ## Results
 
 The figures below are from `signoff sim signoff/lahstack.toml qamrun --corner C` with the
-bench of commit 80c0889 and lah_core extracted. The second pass used the table found on the
-model at tt (inner codes 4, outer codes 13 to 15), copied in from the commit that adds it.
+table of commit b9d25a4 in benches/qam_table_tt.txt (found on the model at tt with its
+cross-axis turn), lah_core extracted. The run at tt is the one that CI repeats, and those at
+ss_cold and ff_hot are those of `make qamrun-corners`.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | EVM through the reset table, % | 5.463 | 6.647 | 7.615 |
 | Symbol errors through the reset table | 0 | 0 | 0 |
 | Output power through the reset table, dBm | 7.894 | 8.780 | 9.108 |
-| EVM through the tt table, % (row qam_transistor at tt, at most 3) | 4.318 | 4.377 | 5.334 |
+| EVM through the tt table, % (row qam_transistor at tt, at most 3) | 1.993 | 2.279 | 3.024 |
 | Symbol errors through the tt table | 0 | 0 | 0 |
-| Output power through the tt table, dBm | 7.206 | 8.117 | 8.458 |
+| Output power through the tt table, dBm | 7.466 | 8.354 | 8.683 |
 | Trim code | 14 | 14 | 14 |
-| Calibration, ns | 919.2 | 919.2 | 919.2 |
-| CPU time of the ngspice run, s | 777 | 771 | 790 |
+| CPU time of the ngspice run, s | 692 | 703 | 683 |
 
-The row is not met, and is on the pending list (16-QAM table on transistors). Through the
-reset table at tt the inner level (code 5) sits about 17 % outside its ideal point and leads
-the outer level (code 15) by about 6.7 degrees on both axes. The table takes out most of the
-amplitude error but sets the outer codes of the mixed-level points, such as (3, 1) against
-(3, -1), as for a lag. With the outer codes of the four such pairs exchanged, a trial run
-at tt read 3.089 %. The uncorrected EVM on transistors at tt (6.6 %) is also above the
-4.3 to 4.9 % that the qam bench read on the envelope model before the model took the DAC's
-phase against its code.
+The table lowers the EVM on transistors by a factor of 2.5 to 3.3 at every corner and costs
+0.43 dB of mean output power. One table found at tt carries to ss_cold, and at ff_hot it
+leaves 3.0 %, where the model of that corner finds its own table at 1.16 % (Envelope model,
+Results). No row holds the other corners.
 
-The output power through the table is 0.65 to 0.69 dB below that through the reset table at
-every corner, because the table lowers the inner codes from 5 to 4 and some outer codes to 13
-or 14.
+The first table, found before the model had its cross-axis turn, read 4.318, 4.377 and
+5.334 % at ss_cold, tt and ff_hot (bench of commit 80c0889, table of commit 02421ef). It set
+the outer codes of the mixed-level points, such as (3, 1) against (3, -1), as for a lag of
+the inner level, where the transistors show a lead of about 7 degrees (16-QAM table on
+transistors).
 
 Before the table was committed, the write port was checked with a test table
 (`tests/cases/qamrun_table_skewed.txt`) that puts the inner I level at code 6 and the inner
 Q level at code 4. At tt the inner I coordinates moved from 1.11 to 1.22 through the reset
 table to 1.34 to 1.40 through the test table, and the inner Q coordinates from 1.12 to 1.23
-to 0.89 to 1.03, as written. The first pass of that run gave the same figures as the run above
-to the last digit.
+to 0.89 to 1.03, as written. The first pass of that run gave the same figures as the reset
+pass above to the last digit.
+
+The planted fault qam_index_swap is caught by the logic bench. qamrun takes 12 CPU-minutes,
+so it is not run as a fault run, and it has not been run with the fault.
 
 ## Run time
 
-At tt the ngspice run takes 697 to 771 CPU seconds for 2306 ns (three runs), against about
-7.4 CPU-minutes for txrun's 1506 ns, and 777 to 820 s at ss_cold and ff_hot. The runs took 13
+At tt the ngspice run takes 697 to 771 CPU seconds for 2306 ns (four runs), against about
+7.4 CPU-minutes for txrun's 1506 ns, and 683 to 820 s at ss_cold and ff_hot. The runs took 13
 to 22 minutes of wall time with the machine at a load of five to seven, so the bench's limit
 is 40 minutes. The other corners are run by `make qamrun-corners` for the record, not in CI.

@@ -24,16 +24,28 @@ reads 0.17 low and that of (3, -1) 0.10 high. The outer corners, whose two compo
 one level, are corrected in the right sense. One outer code moves a point by 0.2 of the inner
 level, so even in the right sense such a pair can only be set to within 0.1.
 
-The note on the model's AM-PM (`model_dac_phase.md`) gives the DAC's own phase against its
-code with the drains on the supply, where a low code lags. In qamrun, with the stack and the board, the inner level leads. We
-have not yet found whether the model's phase tables or AM-PM carry the opposite sign, or
-whether the swing of the drains turns the phase of the low codes.
+The model could not show this. Its phase tables come from model_rf, each DAC alone with the
+drains on the supply, where a low code lags, and its AM-PM from model_load with I+ = Q+,
+which turns the whole vector alike. No run that the model was fitted to had unequal axes.
+A run of the whole transmitter at tt into the board (single axes at codes 5 and 15, then
+(15, 5), (5, 15), (15, 15), (5, -5) and (-5, 15), 35 ns each, outside the benches) showed
+the smaller axis of a mixed point turned ahead of the larger one, and every point with both
+axes on turned by about 5 degrees against a single axis. Fitted to the 16 points of the
+reset pass with a common rotation and gain free, one turn of each axis by the other axis's
+share of the drive, at about 8 degrees, took the model's error against the transistors
+from 3.5 % to 1.8 % (a script on the tt model card, not a bench).
 
 ## Fix
 
-Not fixed. A trial run with the same table, but with the outer codes of the four
-mixed-level pairs exchanged (I of (3, 1) and (3, -1), I of (-3, 1) and (-3, -1), Q of (1, 3)
-and (-1, 3), Q of (1, -3) and (-1, -3)), read 3.089 % at tt, which confirms the sense of the
-error. Row qam_transistor stays on the pending list with its figure. The table search must
-see the inner level's lead that qamrun measures, and `qamrun_points.txt` of each run holds
-the points of both passes to compare the model with.
+- The trial run with the first table, but with the outer codes of the four mixed-level
+  pairs exchanged (I of (3, 1) and (3, -1), I of (-3, 1) and (-3, -1), Q of (1, 3) and
+  (-1, 3), Q of (1, -3) and (-1, -3)), read 3.089 % at tt, which confirmed the sense of the
+  error. That table was not kept.
+- The model gained the cross-axis turn (Envelope model, Cross-axis turn). model_load now
+  also steps (15, 5), (15, -5), (5, 15) and (-5, 15), and the turn is fitted to them. At tt
+  it came out at 7.79 degrees, and the qam_table bench at tt found a table whose mixed
+  pairs are symmetric (inner codes 4, outer codes 14 against an inner 4, corners 15).
+- qamrun at tt through that table read 2.279 % (6.647 % through the reset table), with no
+  symbol wrong and 8.354 dBm of mean output power against 8.780 dBm (`signoff sim
+  signoff/lahstack.toml qamrun --corner tt` with the table of commit b9d25a4, lah_core extracted).
+  Row qam_transistor is met.
