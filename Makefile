@@ -127,7 +127,7 @@ pex-rc: rtl model extract
 # 16-QAM TABLE
 # searched on the model at tt, on the extracted core already in build/, and kept in benches/, where
 # every corner's qam_table run and the transistor benches read it
-qam-table: rtl model
+qam-table: rtl model extract
 	signoff sim $(CONFIG) qam_table --corner tt --out build/qam_table
 	cp build/qam_table/spec/qam_table/tt/qam_table.txt benches/qam_table_tt.txt
 

@@ -154,6 +154,7 @@ generated from the sign-off run, in `doc/datasheet.md`.
 | `make typ` | the whole transmitter on transistors at tt, with lah_ctrl in d_cosim, the wake calibration and the symbols (bench txrun) |
 | `make corners` | txrun at tt, ss_cold and ff_hot |
 | `make qamrun-corners` | 16-QAM on transistors after the calibration, through the reset table and the tt predistortion table (bench qamrun), at ss_cold and ff_hot into `build/qamrun_CORNER/` |
+| `make qam-table` | the qam_table bench at tt into `build/qam_table/`, and its table copied to `benches/qam_table_tt.txt`, the table that qamrun writes |
 | `make layout` | draws lah_core in Magic into `build/gds/lah_core.gds` and prints its area |
 | `make extract` | extracts lah_core with `signoff extract` into `build/extracted/lah_core.spice`, and merges its parallel fingers into `build/extracted/lah_core_sim.spice`, the netlist that `signoff/lahstack.toml` simulates; beside it, through `benches/rc.toml`, the netlist with the wiring's resistance that rc_return reads, `build/extracted/rc/lah_core.spice` |
 | `make pex` | `make extract`, then pa at tt under both configurations |
