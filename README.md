@@ -28,7 +28,7 @@ Run time of the extracted core); rc_return also simulates the netlist with the w
 resistance. `signoff/lah_core.toml` signs the core off on Magic's netlist finger by finger.
 The other blocks are hand-written SPICE schematics with junction areas and the wire-load
 estimates of `spice/lah_tx.spice`. Every figure comes from the clean-clone run of `make test`
-on commit dc58d84 (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`, ngspice
+on commit 13f3a2c (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`, ngspice
 45, Icarus and OpenROAD), and the bench that printed it is named in the first column. The same
 run made `doc/datasheet.md` and `doc/cal.md`.
 
@@ -73,22 +73,26 @@ run made `doc/datasheet.md` and `doc/cal.md`.
 | Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 24.5 | 31.8 | 38.3 |
 | Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.208 | | |
 | Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
-| Model full-code power against transistors at 2.4 V, dB (model_agree, model) | at most 0.5 | 0.098 | 0.094 | 0.081 |
+| Model full-code power against transistors at 2.4 V, dB (model_agree, model) | at most 0.5 | 0.106 | 0.106 | 0.095 |
+| Full-code phase at 2.4 V against the small-signal phase, model and transistors, degrees (model_agree) | | -2.65, -2.76 | -5.22, -4.85 | -7.74, -7.10 |
 | I/Q mismatch after calibration, worst of 30 samples, dB (cal, model) | at most 0.2 | 0.108 | | |
 | I/Q mismatch before calibration, worst of 30 samples, dB (cal, model) | | 0.364 | | |
 | Residual over one trim step, of half the step plus the band (trim_step, model) | at most 1 | 0.994 | | |
-| 16-QAM EVM after calibration, % (qam, model) | stretch, at most 8 | | 4.9 | |
+| 16-QAM EVM after calibration, % (qam, model) | stretch, at most 8 | | 5.5 | |
+| 16-QAM EVM through the table found at the corner, % (qam_table, model) | at most 2.5 | 1.56 | 1.77 | 1.16 |
+| 16-QAM EVM through the tt table, % (qamrun) | at most 3 at tt | | 2.28 | |
 | Failed checks of the logic bench (logic, Icarus) | 0 | | 0 | |
 | Unknown outputs in the reset test (logic, Icarus) | 0 | | 0 | |
 | Routing violations of lah_ctrl (flow, OpenROAD) | 0 | | 0 | |
-| Worst setup and hold slack of lah_ctrl at the slow library, ns (flow) | at least 0 | | 1.871, 0.204 | |
-| Worst setup and hold slack of lah_ctrl at the fast library, ns (flow) | at least 0 | | 3.261, 0.116 | |
+| Worst setup and hold slack of lah_ctrl at the slow library, ns (flow) | at least 0 | | 1.631, 0.395 | |
+| Worst setup and hold slack of lah_ctrl at the fast library, ns (flow) | at least 0 | | 3.158, 0.185 | |
+| Cell area of lah_ctrl, um2, and its instances (flow) | | | 10,898, 1,050 | |
 
-The clean-clone `.ci/run` of commit dc58d84 took 47 minutes on 8 cores (2,844 s, of which
-1,830 s for the rows of `signoff/lahstack.toml` and 623 s for its planted faults), while one
-core ran `make pex-rc` beside it, and ended in SIGNOFF PASS for both `signoff/lah_core.toml`
-and `signoff/lahstack.toml`. Every row is met, the stretch rows included. The run time misses
-the 30 minutes aimed at and is on the pending list.
+The clean-clone `.ci/run` of commit 13f3a2c took 57 minutes on 8 cores (3,399 s, of which
+2,306 s for the rows of `signoff/lahstack.toml` and 635 s for its planted faults) and ended in
+SIGNOFF PASS for both `signoff/lah_core.toml` and `signoff/lahstack.toml`. Every row is met,
+the stretch rows included. The run time misses the 30 minutes aimed at and is on the pending
+list.
 
 lah_core measures 239.7 by 374.5 um. It passes DRC in the kit's KLayout deck and Magic's full
 rules and matches its schematic in LVS (`signoff run signoff/lah_core.toml`, SIGNOFF PASS).
@@ -125,9 +129,10 @@ microcontroller writes through a synchronous port (Logic). qam_table fits the en
 at each corner, its cross-axis turn included, and searches the table's codes for the lowest
 EVM. qamrun sends the 16 symbols through the whole transmitter on transistors after the wake
 calibration, once through the reset table and once through the tt table of
-`benches/qam_table_tt.txt`, written by the bench through the port. These figures come from
-`signoff sim` runs of each bench with the table of commit b9d25a4, lah_core extracted (16-QAM
-on transistors, Envelope model):
+`benches/qam_table_tt.txt`, written by the bench through the port. The qam_table figures and
+qamrun at tt come from the clean-clone run of commit 13f3a2c, and qamrun at ss_cold and ff_hot
+from `make qamrun-corners` with the same table (commit b9d25a4), lah_core extracted (16-QAM on
+transistors, Envelope model):
 
 | 16-QAM EVM after calibration, % | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|

@@ -48,14 +48,14 @@ range. A stretch row gates nothing.
 | Time from wake to the end of the trim search, whole transmitter (`cal_time`) | txrun, extracted core | at most 1000 | ns | 919.2 | 919.2 | 919.2 | 919.2 | 919.2 | met |
 | I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, whole transmitter at typical (`tx_balance_typ`) | txrun, extracted core | at most 0.2 | dB | 0.0242 | 0.0242 |  | 0.0242 |  | met |
 | Routing violations of the logic after the stock OpenROAD flow (`flow_route`) | flow, OpenROAD | at most 0 | violations | 0 | 0 |  | 0 |  | met |
-| Worst setup slack of the logic at the slow library corner with 5 % derate (`flow_setup_slow`) | flow, OpenROAD | at least 0 | ns | 1.871 | 1.871 |  | 1.871 |  | met |
-| Worst hold slack of the logic at the slow library corner with 5 % derate (`flow_hold_slow`) | flow, OpenROAD | at least 0 | ns | 0.2039 | 0.2039 |  | 0.2039 |  | met |
-| Worst setup slack of the logic at the fast library corner with 5 % derate (`flow_setup_fast`) | flow, OpenROAD | at least 0 | ns | 3.261 | 3.261 |  | 3.261 |  | met |
-| Worst hold slack of the logic at the fast library corner with 5 % derate (`flow_hold_fast`) | flow, OpenROAD | at least 0 | ns | 0.1159 | 0.1159 |  | 0.1159 |  | met |
+| Worst setup slack of the logic at the slow library corner with 5 % derate (`flow_setup_slow`) | flow, OpenROAD | at least 0 | ns | 1.631 | 1.631 |  | 1.631 |  | met |
+| Worst hold slack of the logic at the slow library corner with 5 % derate (`flow_hold_slow`) | flow, OpenROAD | at least 0 | ns | 0.3945 | 0.3945 |  | 0.3945 |  | met |
+| Worst setup slack of the logic at the fast library corner with 5 % derate (`flow_setup_fast`) | flow, OpenROAD | at least 0 | ns | 3.158 | 3.158 |  | 3.158 |  | met |
+| Worst hold slack of the logic at the fast library corner with 5 % derate (`flow_hold_fast`) | flow, OpenROAD | at least 0 | ns | 0.1846 | 0.1846 |  | 0.1846 |  | met |
 | I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, model fed by transistor samples (`iq_after_cal`) | cal, model | at most 0.2 | dB | 0.0084 | 0.108 | 0.0084 to 0.108 (30 samples) |  |  | met |
 | Smallest output amplitude step over each DAC's 16 codes, monotonic when not negative (`dac_monotonic`) | dac, extracted core | at least 0 | LSB | 0.8401 | 0.8609 | 0.8609 | 0.8401 | 0.8485 | met |
 | Largest DNL magnitude of output amplitude over codes 0 to 11, worst of the four DACs (`dac_dnl`) | dac, extracted core | at most 0.5 | LSB | 0.1401 | 0.1634 | 0.1401 | 0.1507 | 0.1634 | met |
-| Model full-code output power against the transistors at 2.4 V (`model_agree`) | model_agree, model | at most 0.5 | dB | 0.0812 | 0.0982 | 0.0982 | 0.0942 | 0.0812 | met |
+| Model full-code output power against the transistors at 2.4 V (`model_agree`) | model_agree, model | at most 0.5 | dB | 0.095 | 0.1064 | 0.1064 | 0.1064 | 0.095 | met |
 | Full-code saturated output power into 50 ohm at 2.4 V (`psat_2v4`) | pa, extracted core | at least 8 | dBm | 10.26 | 10.65 | 10.26 | 10.65 | 10.44 | met |
 | Stack drain efficiency at full code and 2.4 V, output power over stack supply power (`drain_eff_2v4`) | pa, extracted core | at least 18 | % | 25.04 | 28.45 | 28.45 | 27.89 | 25.04 | met |
 | Supply power at full code and 3.0 V with the LO drivers, on transistors (`supply_power_3v0`) | pa, extracted core | at most 100 | mW | 77.85 | 77.85 |  | 77.85 |  | met |
@@ -65,7 +65,7 @@ range. A stretch row gates nothing.
 | Peak gate-drain voltage of every stack FET at 3.0 V, all-zero codes with keep-alive (`vgd_zero_3v0`) | stress_zero, extracted core | at most 1.98 | V | 1.062 | 1.088 | 1.062 | 1.073 | 1.088 | met |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | logic, RTL in Icarus | at most 0 | checks | 0 | 0 |  | 0 |  | met |
 | Outputs unknown after reset in Icarus (`logic_reset`) | logic, RTL in Icarus | at most 0 | outputs | 0 | 0 |  | 0 |  | met |
-| 16-QAM EVM after calibration, on the model (`evm_16qam`) | qam, model | at most 8 | % | 4.886 | 4.886 |  | 4.886 |  | met (stretch) |
+| 16-QAM EVM after calibration, on the model (`evm_16qam`) | qam, model | at most 8 | % | 5.501 | 5.501 |  | 5.501 |  | met (stretch) |
 | Saturated output power at 2.4 V at the worst corner (`psat_2v4_stretch`) | pa, extracted core | at least 10 | dBm | 10.26 | 10.65 | 10.26 | 10.65 | 10.44 | met (stretch) |
 
 ### Rows of the project and its design review
@@ -73,6 +73,7 @@ range. A stretch row gates nothing.
 | Figure (row) | Bench, source | Limit | Unit | Min | Max | ss_cold | tt | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Full-code saturated output power into 50 ohm across the battery range, with the stack drain efficiency printed beside it (`psat_supply`) | pa, extracted core | at least 8 | dBm | 10.26 | 11.39 | 10.26 to 10.75 (3 runs) | 10.65 to 11.39 (3 runs) | 10.44 to 11.38 (3 runs) | met |
+| 16-QAM EVM of the whole transmitter on transistors after its wake calibration, through the predistortion table of benches/qam_table_tt.txt written through the logic's port (`qam_transistor`) | qamrun, extracted core | at most 3 | % | 2.279 | 2.279 |  | 2.279 |  | met |
 | Largest rise of the drawn core's vss wiring above its pin at any transistor terminal, over the stack current, whole transmitter at DC with I+ and Q+ at code 15 and the LO at rest, on the core extracted with resistance (`vss_return`) | rc_return, extracted core with resistance | at most 0.1 | ohm | 0.07374 | 0.08797 | 0.08797 | 0.07481 | 0.07374 | met |
 | Trim code found by the wake calibration of the whole transmitter, inside its range and off both ends (`cal_trim_found`) | txrun, extracted core | at least 1, at most 30 | code | 14 | 14 | 14 | 14 | 14 | met |
 | Wrong decisions of detector, preamp and comparator with the holds preset at +-0.5 mV and +-1 mV in both orders, the drains at the corner's own code-12 amplitude (`decide_wrong`) | decide, extracted core | at most 0 | decisions | 0 | 0 | 0 | 0 | 0 | met |
@@ -92,6 +93,7 @@ range. A stretch row gates nothing.
 | Highest voltage at outp and outm at 3.0 V and full code, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_3v0`) | stress_full, extracted core | at most 5.5 | V | 4.893 | 4.999 | 4.893 | 4.999 | 4.975 | met |
 | Highest voltage at outp and outm at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_trim31`) | pa_trim31, extracted core | at most 5.5 | V | 5.055 | 5.156 | 5.055 | 5.156 | 5.118 | met |
 | Largest forward conduction of any pad clamp diode over the last 50 LO cycles at 3.0 V and full code (`pad_clamp_off`) | pa, extracted core | at most 10 | uA | 1.468 | 1.552 | 1.468 | 1.52 | 1.552 | met |
+| 16-QAM EVM after the wake calibration on the model, through the predistortion table that the bench searches on the model of its own corner (`qam_table_model`) | qam_table, extracted core | at most 2.5 | % | 1.164 | 1.769 | 1.556 | 1.769 | 1.164 | met |
 
 Every row was met in this run.
 
@@ -113,6 +115,64 @@ of pa.
 The output pads and everything bonded to them must withstand 5.2 V against vss, the highest
 peak measured (5.156 V, row `pad_peak_trim31`, bench pa_trim31 at tt vdd=3.0, extracted core)
 rounded up to 0.1 V.
+
+## 16-QAM mode
+
+With qam high, lah_ctrl sends each symbol through a 16-entry table. The symbol names its entry
+as 8 si + 4 li + 2 sq + lq from the sign bits (tx_i[4], tx_q[4], high for negative) and the
+level bits (tx_i[3], tx_q[3], high for the outer level), so the words of magnitude 5 and 15
+name the same points in both modes. An entry holds the two codes sent, each as sign and
+magnitude like tx_i, so every point can be moved in amplitude and angle. Reset loads levels 1
+and 3 as codes 5 and 15. The microcontroller writes one half entry a clock edge through
+table_write, table_address[4:0] (the entry, then 0 for I or 1 for Q) and table_data[4:0]
+(doc/logic.md). With qam low every output is as in QPSK.
+
+Codes (I, Q) of each entry. The committed table is the one that make qam-table found on the
+envelope model at tt, and the others are those that the qam_table bench found at each corner in
+this run.
+
+| Entry | Point | Reset | benches/qam_table_tt.txt | Found at ss_cold | Found at tt | Found at ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | (1, 1) | 5, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+| 1 | (1, 3) | 5, 15 | 4, 14 | 5, 13 | 4, 14 | 3, 14 |
+| 2 | (1, -1) | 5, -5 | 4, -4 | 4, -4 | 4, -4 | 4, -4 |
+| 3 | (1, -3) | 5, -15 | 4, -14 | 4, -14 | 4, -14 | 5, -14 |
+| 4 | (3, 1) | 15, 5 | 14, 4 | 14, 4 | 14, 4 | 14, 5 |
+| 5 | (3, 3) | 15, 15 | 15, 15 | 15, 14 | 15, 15 | 13, 15 |
+| 6 | (3, -1) | 15, -5 | 14, -4 | 13, -5 | 14, -4 | 14, -3 |
+| 7 | (3, -3) | 15, -15 | 15, -15 | 14, -15 | 15, -15 | 15, -13 |
+| 8 | (-1, 1) | -5, 5 | -4, 4 | -4, 4 | -4, 4 | -4, 4 |
+| 9 | (-1, 3) | -5, 15 | -4, 14 | -4, 14 | -4, 14 | -5, 14 |
+| 10 | (-1, -1) | -5, -5 | -4, -4 | -4, -4 | -4, -4 | -4, -4 |
+| 11 | (-1, -3) | -5, -15 | -4, -14 | -5, -13 | -4, -14 | -3, -14 |
+| 12 | (-3, 1) | -15, 5 | -14, 4 | -13, 5 | -14, 4 | -14, 3 |
+| 13 | (-3, 3) | -15, 15 | -15, 15 | -14, 15 | -15, 15 | -15, 13 |
+| 14 | (-3, -1) | -15, -5 | -14, -4 | -14, -4 | -14, -4 | -14, -5 |
+| 15 | (-3, -3) | -15, -15 | -15, -15 | -15, -14 | -15, -15 | -13, -15 |
+
+EVM after the wake calibration, with the common rotation and gain of each pass removed, and the
+mean output power of the 16 symbols into 50 ohm, each corner at its own supply. The model's
+figures come from lah_env fitted at each corner to transistor runs of the extracted core.
+qamrun runs at tt alone in the sign-off, and `make qamrun-corners` runs the other corners.
+
+| Figure | Made by | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| EVM through the reset table, % | qam_table, model | 4.352 | 5.501 | 6.675 |
+| EVM through the table found at the corner, % | qam_table, model | 1.556 | 1.769 | 1.164 |
+| EVM through the tt table, % | qam_table, model | 2.332 | 1.769 | 2.334 |
+| Output power through the reset table, dBm | qam_table, model | 7.939 | 8.84 | 9.14 |
+| Output power through the table found at the corner, dBm | qam_table, model | 7.345 | 8.431 | 8.538 |
+| EVM left by 4-bit codes on a linear stack, % | qam_table, model | 0.206 | 0.4 | 1.085 |
+| EVM through the reset table, % | qamrun, extracted core |  | 6.647 |  |
+| EVM through the tt table, % | qamrun, extracted core |  | 2.279 |  |
+| Symbols decided wrong through the tt table | qamrun, extracted core |  | 0 |  |
+| Output power through the reset table, dBm | qamrun, extracted core |  | 8.78 |  |
+| Output power through the tt table, dBm | qamrun, extracted core |  | 8.354 |  |
+
+The 16 symbols at tt through the reset table and through the tt table, after the common
+rotation and gain of each pass are removed (bench qamrun, extracted core).
+
+![16-QAM constellation at tt](datasheet_qam.png)
 
 ## Drawn core
 
