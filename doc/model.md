@@ -125,9 +125,10 @@ sits at the inner level and the other at the outer, the transistors turn the inn
 component ahead of the outer one by about 7 degrees. (3, 1) and (3, -1) then differ in their
 I coordinate by a quarter of the inner level. The phase tables come from single DACs with
 the drains on the supply, and the AM-PM from I+ = Q+, so no fitted run had unequal axes,
-and the model turned the whole vector alike. A run of the whole transmitter at tt into the
-board with single axes and mixed levels showed the same turn of the smaller axis, and about
-5 degrees between a single axis and both axes together.
+and the model turned the whole vector alike. A deck outside the benches, the whole transmitter at tt and 2.7 V into the
+board with lah_core extracted, single axes at codes 5 and 15 and then mixed levels, 35 ns a
+step, showed the same turn of the smaller axis, and about 5 degrees between a single axis and
+both axes together (16-QAM table on transistors).
 
 The term above turns each axis by k times the other axis's share of the drive. A single
 axis is left alone, equal axes turn together by k/2, which phase0 takes up, and at (3, 1)
