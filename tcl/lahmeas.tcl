@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval lahmeas {
     namespace export read_wrdata column fourier fundamental demodulate \
         normalise symbol_errors evm_percent iq_balance_db dac_linearity \
-        stack_stress lowest_sample pad_clamp
+        stack_stress stress_after lowest_sample pad_clamp edges
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -444,13 +444,25 @@ proc lahmeas::first_sample {data from} {
     return $first
 }
 
-# Worst |Vds| and |Vgd| over every listed FET from time `from` on. A FET is
-# a list {name drain gate source}; node 0 is ground. Returns a dict.
-proc lahmeas::stack_stress {data fets {from 0.0}} {
+# Worst |Vds| and |Vgd| over every listed FET from time `from` on, and
+# before time `to` where one is given. A FET is a list {name drain gate
+# source}; node 0 is ground. Returns a dict.
+proc lahmeas::stack_stress {data fets {from 0.0} {to ""}} {
     if {[llength $fets] == 0} {
         error "no FETs to judge"
     }
     set first [first_sample $data $from]
+    set count [expr {[llength [column $data time]] - $first}]
+    if {$to ne ""} {
+        set count 0
+        foreach t [lrange [column $data time] $first end] {
+            if {$t >= $to} break
+            incr count
+        }
+        if {$count < 2} {
+            error "fewer than two samples from $from s to $to s"
+        }
+    }
     set result [dict create vds_max -1.0 vgd_max -1.0 vds_max_fet {} vgd_max_fet {}]
     foreach fet $fets {
         if {[llength $fet] != 4} {
@@ -466,7 +478,6 @@ proc lahmeas::stack_stress {data fets {from 0.0}} {
         }
         set vds_peak 0.0
         set vgd_peak 0.0
-        set count [expr {[llength [column $data time]] - $first}]
         for {set k 0} {$k < $count} {incr k} {
             foreach node [list $drain $gate $source] {
                 set v($node) [expr {$node eq "0" ? 0.0 : [lindex $wave($node) $k]}]
@@ -486,6 +497,79 @@ proc lahmeas::stack_stress {data fets {from 0.0}} {
         }
     }
     return $result
+}
+
+# Worst |Vds| and |Vgd| after each kind of event. events is a list of
+# {time kind}; each event's window runs to the next event in time, the
+# last one to the end of the record. Returns a dict from kind to a dict of
+# vds_max, vgd_max, the FET and the event's count among its kind at each
+# worst (vds_fet, vds_event, vgd_fet, vgd_event), and the events seen.
+proc lahmeas::stress_after {data fets events} {
+    if {[llength $events] == 0} {
+        error "no events to judge"
+    }
+    foreach event $events {
+        if {[llength $event] != 2 || ![string is double -strict [lindex $event 0]]} {
+            error "event needs a time and a kind: $event"
+        }
+    }
+    set events [lsort -real -index 0 $events]
+    set t_end [expr {[lindex [column $data time] end] + 1.0}]
+    set result [dict create]
+    for {set k 0} {$k < [llength $events]} {incr k} {
+        lassign [lindex $events $k] from kind
+        set to [expr {$k + 1 < [llength $events] ? [lindex $events $k+1 0] : $t_end}]
+        set stress [stack_stress $data $fets $from $to]
+        if {![dict exists $result $kind]} {
+            dict set result $kind [dict create vds_max -1.0 vgd_max -1.0 events 0]
+        }
+        set entry [dict get $result $kind]
+        set index [dict get $entry events]
+        foreach quantity {vds vgd} {
+            set value [dict get $stress ${quantity}_max]
+            if {$value > [dict get $entry ${quantity}_max]} {
+                dict set entry ${quantity}_max $value
+                dict set entry ${quantity}_fet [dict get $stress ${quantity}_max_fet]
+                dict set entry ${quantity}_event $index
+            }
+        }
+        dict set entry events [expr {$index + 1}]
+        dict set result $kind $entry
+    }
+    return $result
+}
+
+# EDGES
+
+# Times at which a column crosses its threshold, by linear interpolation,
+# as a list of {time rising} or {time falling}. The threshold defaults to
+# halfway between the column's lowest and highest values.
+proc lahmeas::edges {data name {threshold ""}} {
+    set times [column $data time]
+    set values [column $data $name]
+    if {$threshold eq ""} {
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {$high - $low <= 0.0} {
+            error "$name never moves, so it has no edges"
+        }
+        set threshold [expr {($low + $high) / 2.0}]
+    }
+    set found {}
+    set above [expr {[lindex $values 0] > $threshold}]
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        set x [lindex $values $k]
+        set now [expr {$x > $threshold}]
+        if {$now != $above} {
+            set x0 [lindex $values $k-1]
+            set t0 [lindex $times $k-1]
+            set t1 [lindex $times $k]
+            set t [expr {$t0 + ($t1 - $t0) * ($threshold - $x0) / ($x - $x0)}]
+            lappend found [list $t [expr {$now ? "rising" : "falling"}]]
+            set above $now
+        }
+    }
+    return $found
 }
 
 # Sample index of the lowest value of a column from time `from` on; the

@@ -461,6 +461,82 @@ test stress-2.3 {no FETs} -body {
     lahmeas::stack_stress [stack_record] {}
 } -returnCodes error -result {no FETs to judge}
 
+# STRESS AFTER EVENTS
+
+# Samples every 0.5 ns. The upper FET holds 0.5 V but for its peaks at 2 ns (Vds 2.5) and at
+# 5 ns (Vds 2.0), so an event at 1.5 ns owns the first peak and one at 4.5 ns the second.
+proc event_record {} {
+    set times {}
+    set top {}
+    for {set k 0} {$k <= 12} {incr k} {
+        lappend times [expr {$k * 0.5e-9}]
+        lappend top [expr {$k == 4 ? 3.0 : ($k == 10 ? 2.5 : 1.0)}]
+    }
+    dict create time $times v(top) $top \
+        v(mid) [lrepeat 13 0.5] v(gup) [lrepeat 13 1.0] v(glow) [lrepeat 13 1.0]
+}
+
+test stress-3.1 {a window that ends before the first peak, and one after it} -body {
+    set early [lahmeas::stack_stress [event_record] [list $upper $lower] 0 1.9e-9]
+    set late [lahmeas::stack_stress [event_record] [list $upper $lower] 2.1e-9 6e-9]
+    list [dict get $early vds_max] [dict get $late vds_max] [dict get $late vgd_max]
+} -result {0.5 2.0 1.5}
+
+test stress-3.2 {a window with one sample} -body {
+    lahmeas::stack_stress [event_record] [list $upper] 1.9e-9 2.1e-9
+} -returnCodes error -match glob -result {fewer than two samples from*}
+
+test after-1.1 {each kind keeps its own worst, in either order of the events} -body {
+    set a [lahmeas::stress_after [event_record] [list $upper $lower] {{1.5e-9 on} {4.5e-9 off}}]
+    set b [lahmeas::stress_after [event_record] [list $upper $lower] {{4.5e-9 off} {1.5e-9 on}}]
+    list [dict get $a on vds_max] [dict get $a off vds_max] [dict get $b on vds_max] [dict get $b off vds_max]
+} -result {2.5 2.0 2.5 2.0}
+
+test after-1.2 {the first of two events of one kind holds the larger peak} -body {
+    set r [lahmeas::stress_after [event_record] [list $upper $lower] {{0.5e-9 on} {3.5e-9 sign} {4.5e-9 on}}]
+    list [dict get $r on vds_max] [dict get $r on vds_event] [dict get $r on events] [dict get $r sign vds_max]
+} -result {2.5 0 2 0.5}
+
+test after-1.3 {a window ends at the next event, not at the next of its kind} -body {
+    set r [lahmeas::stress_after [event_record] [list $upper $lower] {{0.5e-9 on} {1.5e-9 off} {3.5e-9 on}}]
+    list [dict get $r on vds_max] [dict get $r on vds_event] [dict get $r off vds_max]
+} -result {2.0 1 2.5}
+
+test after-2.1 {no events} -body {
+    lahmeas::stress_after [event_record] [list $upper] {}
+} -returnCodes error -result {no events to judge}
+
+test after-2.2 {garbled event} -body {
+    lahmeas::stress_after [event_record] [list $upper] {{soon on}}
+} -returnCodes error -result {event needs a time and a kind: soon on}
+
+# EDGES
+
+test edges-1.1 {a pulse gives one rising and one falling edge at the half level} -body {
+    set record [dict create time {0 1e-9 2e-9 3e-9 4e-9} v(b) {0 0 1.8 1.8 0}]
+    set found [lahmeas::edges $record v(b)]
+    list [lmap edge $found {lindex $edge 1}] [lmap edge $found {expr {round([lindex $edge 0] * 1e12)}}]
+} -result {{rising falling} {1500 3500}}
+
+test edges-1.2 {given threshold, crossing interpolated between samples} -body {
+    set record [dict create time {0 1e-9 2e-9} v(b) {1.8 0.9 0}]
+    set found [lahmeas::edges $record v(b) 0.45]
+    list [lmap edge $found {lindex $edge 1}] [lmap edge $found {expr {round([lindex $edge 0] * 1e12)}}]
+} -result {falling 1500}
+
+test edges-1.3 {a column that starts high and ends low} -body {
+    set record [dict create time {0 1e-9 2e-9 3e-9} v(b) {2.0 0.0 2.0 0.0}]
+    lmap edge [lahmeas::edges $record v(b)] {lindex $edge 1}
+} -result {falling rising falling}
+
+test edges-2.1 {a column that never moves} -body {
+    lahmeas::edges [dict create time {0 1e-9} v(b) {1.8 1.8}] v(b)
+} -returnCodes error -result {v(b) never moves, so it has no edges}
+
+test edges-2.2 {missing column} -body {
+    lahmeas::edges [dict create time {0 1e-9} v(b) {0 1.8}] v(c)
+} -returnCodes error -match glob -result {no column v(c)*}
+
 # PAD CLAMP
 
 # Two pads and two diodes on a 5-sample record. Diode a carries 5 uA of charging current at
