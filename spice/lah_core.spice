@@ -40,18 +40,29 @@ xd3p b3n b3 vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 * 2.25 times as wide as for the 45 um2 units, the ratio of the unit gate areas. At the old
 * widths the lines still trailed the overshoot of vb 15 ns after a step, and dac_step read
 * the output 0.87 % high.
-xs0n vb b0 g0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 0.9 pF line, tau well under 1 ns
-xs0p vb b0n g0 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ helps near vb = 0.8 V at ss
-xs0d g0 b0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-down
-xs1n vb b1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
-xs1p vb b1n g1 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
-xs1d g1 b1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
-xs2n vb b2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
-xs2p vb b2n g2 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
-xs2d g2 b2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units
-xs3n vb b3 g3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ 8 units, drawn as 2 fingers of 18
-xs3p vb b3n g3 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ 8 units, 2 fingers of 18
-xs3d g3 b3n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
+xs0n vb b0 s0 vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one unit's 0.9 pF line
+xs0p vb b0n s0 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ helps near vb = 0.8 V at ss
+xs0d s0 b0n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off pull-down
+xs1n vb b1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
+xs1p vb b1n s1 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 2 units
+xs1d s1 b1n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
+xs2n vb b2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
+xs2p vb b2n s2 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4 units
+xs2d s2 b2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units
+xs3n vb b3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ 8 units, drawn as 2 fingers of 18
+xs3p vb b3n s3 vdd_lo sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ 8 units, 2 fingers of 18
+xs3d s3 b3n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
+
+* GATE RESISTORS
+* Each line reaches its switches through a resistor that sets its time constant near 0.8 ns
+* at every supply. A switched line then turns its units on over some 3 ns, so a whole array
+* neither rings the output network nor jolts vb, which the switches alone did in about a
+* nanosecond with vdd_lo at 1.98 V. All four are 0.6 um long and scale their width with the
+* line, so every line keeps the same time constant.
+xr0 s0 g0 vss sky130_fd_pr__res_high_po w=0.69 l=0.6 $ 0.81 kohm, 0.89 at ss_cold, one unit's 0.9 pF
+xr1 s1 g1 vss sky130_fd_pr__res_high_po w=1.41 l=0.6 $ 0.42 kohm, 2 units
+xr2 s2 g2 vss sky130_fd_pr__res_high_po w=2.85 l=0.6 $ 0.21 kohm, 4 units
+xr3 s3 g3 vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 0.11 kohm, 8 units
 
 * KEEP-ALIVE
 xka out vb vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.75 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16 $ 0.1 mA, a fifth of a unit at its length, always on

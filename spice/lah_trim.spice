@@ -22,16 +22,16 @@ xp5 ci pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24
 xp6 ci pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a tenth of a unit
 xp7 ndi vss ci vdd_lo sky130_fd_pr__pfet_01v8 w=49.14 l=0.15 nf=3 ad=9.5004 as=9.5004 pd=66.68 ps=66.68 $ always on, 1.26 um a unit like the trim switches
 xn6 ndi ndi vss vss sky130_fd_pr__nfet_01v8 w=46.2 l=0.75 nf=3 ad=8.932 as=8.932 pd=62.76 ps=62.76 $ three 15.4 um fingers at the unit's length, 4.5 uA/um against 4.2 in a DAC unit at tt, because a DAC drain sits near 0.35 V and this one at its gate
-xn7 topi topi ndi ndi sky130_fd_pr__nfet_01v8 w=189 l=0.5 nf=18 ad=27.405 as=30.45 pd=194.22 ps=215.8 $ 90 uA, 5 % wider than the follower ratio to centre its offset
-xn8 vdd_lo topi vbi vbi sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 1 mA at 0.5 uA/um keeps topi low
+xn7 topi topi ndi ndi sky130_fd_pr__nfet_01v8 w=94.5 l=0.25 nf=10 ad=13.7025 as=16.443 pd=97.4 ps=116.88 $ 90 uA, 5 % wider than the follower ratio to centre its offset
+xn8 vdd_lo topi vbi vbi sky130_fd_pr__nfet_01v8 w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ 1 mA at 1 uA/um keeps topi low; L 0.25 for a quarter of the gate that a step on vbi pulls
 xc1 topi ndi sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, enough to damp the recovery of topi
 
 * Q SIDE
 xp8 cq pref vdd_lo vdd_lo sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=25 mult=25 $ 25 units, 55 with the feed, so the 31 trim units span 3.9 dB
 xp9 ndq vss cq vdd_lo sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 nf=2 ad=4.5675 as=9.135 pd=32.08 ps=64.16 $ always on, 1.26 um a unit like the trim switches
 xn9 ndq ndq vss vss sky130_fd_pr__nfet_01v8 w=46.2 l=0.75 nf=3 ad=8.932 as=8.932 pd=62.76 ps=62.76 $ as the I diode, 165 to 258 uA
-xn10 topq topq ndq ndq sky130_fd_pr__nfet_01v8 w=189 l=0.5 nf=18 ad=27.405 as=30.45 pd=194.22 ps=215.8 $ 90 uA, 5 % wider than the follower ratio to centre its offset
-xn11 vdd_lo topq vbq vbq sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 1 mA at 0.5 uA/um keeps topq low
+xn10 topq topq ndq ndq sky130_fd_pr__nfet_01v8 w=94.5 l=0.25 nf=10 ad=13.7025 as=16.443 pd=97.4 ps=116.88 $ 90 uA, 5 % wider than the follower ratio to centre its offset
+xn11 vdd_lo topq vbq vbq sky130_fd_pr__nfet_01v8 w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ 1 mA at 1 uA/um keeps topq low; L 0.25 as xn8
 xc2 topq ndq sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, enough to damp the recovery of topq
 
 * TRIM UNITS
