@@ -130,6 +130,10 @@ namespace eval lah_dacs {
     variable pass_w {4.5 9 9 18}
     variable pass_nf {1 1 2 2}
     variable pull_w {1 2 4 8}
+
+    # gate resistors (res_high_po), one width per bit and one length
+    variable gate_res_w {0.69 1.41 2.85 5.73}
+    variable gate_res_l 0.6
 }
 
 # PRIMITIVES
@@ -261,6 +265,31 @@ proc lah_dacs::device {type w l {nf 1}} {
         set half [expr {$dx1 / $scale - 0.145}]
         rect metal1 [expr {-$half}] [expr {$py0 / $scale - 0.03}] $half [expr {$py1 / $scale + 0.03}]
     }
+    load $parent
+    return $name
+}
+
+# Draws a gate resistor in a cell of its own and records half its length and the centre of
+# each head, both from the middle of the body.
+proc lah_dacs::resistor {w l} {
+    variable geometry
+    set size [string map {. p} [format %.2f $w]]
+    set name [string map {. p} lah_dacs_res_w${size}_l${l}]
+    if {[info exists geometry($name)]} {return $name}
+
+    set parent [cellname list self]
+    load $name
+    set type sky130_fd_pr__res_high_po_$size
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] [list l $l guard 0]]
+
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    box values $x0 0 $x1 $y1
+    select clear
+    select area xpolycontact
+    lassign [select bbox] hx0 hy0 hx1 hy1
+    select clear
+    set geometry($name) [list [expr {$y1 / 200.0}] [expr {($hy0 + $hy1) / 400.0}]]
     load $parent
     return $name
 }
@@ -399,13 +428,16 @@ proc lah_dacs::draw_array {unit xa0} {
 
 # Items of one slice, from the array side outwards: {kind type w l fingers nets}. A device's
 # nets are its first strip, gate and second strip; with two fingers the first net takes both
-# outer strips.
+# outer strips. A resistor stands over the tracks and out of the row, and its nets are its
+# near head and its far head.
 proc lah_dacs::slice_items {bit} {
     variable driver_n
     variable driver_p
     variable pass_w
     variable pass_nf
     variable pull_w
+    variable gate_res_w
+    variable gate_res_l
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     if {$bit eq "ka"} {
@@ -414,18 +446,20 @@ proc lah_dacs::slice_items {bit} {
     set count [lindex $pass_nf $bit]
     return [list \
         {tap p} \
-        [list fet $n [lindex $pull_w $bit] 0.15 1 {gk bkn vss}] \
-        [list fet ${n}_lvt [lindex $pass_w $bit] 0.15 $count {gk bk vb}] \
+        [list res res_high_po [lindex $gate_res_w $bit] $gate_res_l 1 {sk gk}] \
+        [list fet $n [lindex $pull_w $bit] 0.15 1 {sk bkn vss}] \
+        [list fet ${n}_lvt [lindex $pass_w $bit] 0.15 $count {sk bk vb}] \
         [list fet $n [lindex $driver_n $bit] 0.15 1 {vss bk bkn}] \
         well \
         [list fet $p [lindex $driver_p $bit] 0.15 1 {vdd_lo bk bkn}] \
-        [list fet ${p}_lvt [lindex $pass_w $bit] 0.35 $count {gk bkn vb}] \
+        [list fet ${p}_lvt [lindex $pass_w $bit] 0.35 $count {sk bkn vb}] \
         {tap n}]
 }
 
+# sk is the switch node, which the gate resistor joins to gk
 proc lah_dacs::slice_tracks {bit} {
     if {$bit eq "ka"} {return {out vb vss}}
-    return {bkn bk gk vb vss vdd_lo}
+    return {bkn bk vb vss vdd_lo sk gk}
 }
 
 # height of the tallest finger plus its gate contact
@@ -448,6 +482,7 @@ proc lah_dacs::draw_slice {bit x0 side y targets} {
     set u 0.6
     set well {}
     set ends {}
+    set resistor {}
 
     # Taps run down the whole depth of the tallest finger, because the 18 um pass fingers
     # of bit 3 would otherwise leave their far end over 15 um from the n tap (LU.3).
@@ -465,6 +500,10 @@ proc lah_dacs::draw_slice {bit x0 side y targets} {
             tap $type $xc $tap_low $top
             lappend ends [list $xc $net]
             set u [expr {$u + 0.41 + 0.8}]
+            continue
+        }
+        if {$kind eq "res"} {
+            set resistor $item
             continue
         }
         set cell [device $type $w $l]
@@ -531,11 +570,43 @@ proc lah_dacs::draw_slice {bit x0 side y targets} {
             rect via2 [expr {min($xa, $xb) + 0.2}] [expr {$ty - 0.1}] [expr {max($xa, $xb) - 0.2}] [expr {$ty + 0.1}]
         }
     }
+
+    # GATE RESISTOR
+    # The resistor lies along the slice over its top track, which is its far head's net, so
+    # both heads drop on met1 to their tracks and the slice grows in height alone. No riser
+    # from below reaches past the second track, the near head's. That head sits over the
+    # first riser of its net, because a drop beside it would come within 0.14 um of it.
+    if {$resistor ne ""} {
+        lassign $resistor kind type w l count nets
+        set cell [resistor $w $l]
+        lassign $geometry($cell) half head
+        set ty_top [lindex $tracks_y end]
+        set riser [lsearch -index 1 -exact -inline $ends [lindex $nets 0]]
+        set xc [expr {[lindex $riser 0] + $side * $head}]
+        set yc [expr {$ty_top - 0.2 + $w / 2}]
+        box values 0 0 0 0
+        getcell $cell 90 child 0 0 parent [um $xc] [um $yc]
+        foreach net $nets sign {-1 1} {
+            set hx [expr {$xc + $side * $sign * $head}]
+            set ty [lindex $tracks_y [lsearch $tracks $net]]
+            rect metal1 [expr {$hx - 0.115}] [expr {$ty - 0.2}] [expr {$hx + 0.115}] $yc
+            via [expr {$hx - 0.13}] [expr {$hx + 0.13}] [expr {$ty - 0.2}] [expr {$ty + 0.2}]
+        }
+    }
     return $width
 }
 
+# The gate resistor sets the height where it stands taller than the tracks. With the gap to
+# the next slice its implant then keeps about 2 um from that slice's diffusion and poly.
 proc lah_dacs::slice_height {bit} {
-    return [expr {[slice_top $bit] + 0.6 + 0.8 * [llength [slice_tracks $bit]] + 0.4}]
+    set ty_top [expr {[slice_top $bit] + 0.8 * [llength [slice_tracks $bit]]}]
+    set height [expr {$ty_top + 1.0}]
+    foreach item [slice_items $bit] {
+        if {[lindex $item 0] eq "res"} {
+            set height [expr {max($height, $ty_top - 0.2 + [lindex $item 2] + 0.4)}]
+        }
+    }
+    return $height
 }
 
 proc lah_dacs::slice_width {bit} {
@@ -545,6 +616,7 @@ proc lah_dacs::slice_width {bit} {
         lassign $item kind type w l count
         if {$kind eq "well"} {set u [expr {$u + 0.4}]; continue}
         if {$kind eq "tap"} {set u [expr {$u + 1.21}]; continue}
+        if {$kind eq "res"} continue
         set half [lindex $geometry([device $type $w $l]) 0]
         set u [expr {$u + 2 * $half + ($count - 1) * ($l + 0.29) + 1.0}]
     }

@@ -11,6 +11,11 @@ From the bottom up:
 
 - The four DAC arrays (cell lah_dacs) with their bit inputs, vbi, vbq, vdd_lo and vss on the
   bottom edge and the outputs sip, sim, sqp and sqm on the top edge.
+- Beside each array, a switch column of slices, one for each bit and one for the keep-alive.
+  A bit's pass devices and pull-down meet on the m2 track sk, and its gate resistor
+  (res_high_po, 0.6 um long, from the kit's generator without a guard ring) lies along the
+  slice over the top track gk, which runs on to the gate line's riser. Both heads drop on m1
+  to their tracks, so the resistors made the columns taller and not the cell wider.
 - A routing channel. Each DAC output comes down from the mixer on m2, runs along its own m3
   track (6 um wide) and drops to its pin on m4. The three levels never share a metal, so the
   channel routes whatever order the pins come in; the script reads the pins from their labels.
