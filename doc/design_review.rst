@@ -266,3 +266,21 @@ and metal2 alone was the largest effect that no row saw.
      - Traced to the wiring capacitance on the DAC outputs and the stack nodes (Extracted core
        above its schematic). The schematic now carries the drawn junction areas.
      - pa at tt on both netlists, in that note.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - L1
+     - moderate
+     - A 0 to 15 step of I+ and Q+ at ss_cold and vdd_lo 1.98 V put 2.13 V on M4.
+     - 0.8 ns gate resistors on every DAC line, vb followers at L 0.25 um.
+     - code_step rows, every corner.

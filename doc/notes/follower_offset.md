@@ -20,10 +20,13 @@ Two effects add up.
 
 ## Fix
 
-- Follower and replica at L = 0.5 um, which roughly halves the DIBL term.
 - Feed pfets at lower density (240 um of width for every 30 uA, L = 2 um), which keep about
   95 % of their current at 0.15 V.
 - The replica is 5 % wider than the follower ratio, which centres what is left.
+- Follower and replica at L = 0.5 um, which roughly halved the DIBL term and left -3.4, +0.7
+  and +4.2 mV at ss_cold, tt and ff_hot. They are back at L = 0.25 um for the follower's step
+  response (Stack stress when the codes step).
 
-The offset is now -3.4 mV at ss_cold, +0.7 mV at tt and +4.2 mV at ff_hot. It is the same on
-the I and Q sides, so it moves the DAC full scale and not the trim ratio.
+The trim bench (schematic) now reads -3.3 mV at ss_cold, +3.1 mV at tt and +8.5 mV at ff_hot.
+The offset is the same on the I and Q sides, so it moves the DAC full scale and hardly the
+trim ratio.
