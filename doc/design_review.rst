@@ -270,6 +270,8 @@ and metal2 alone was the largest effect that no row saw.
 Later findings
 --------------
 
+Cases found in runs made after the reviews.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 10 40 30 25
@@ -284,3 +286,8 @@ Later findings
      - A 0 to 15 step of I+ and Q+ at ss_cold and vdd_lo 1.98 V put 2.13 V on M4.
      - 0.8 ns gate resistors on every DAC line, vb followers at L 0.25 um.
      - code_step rows, every corner.
+   * - L2
+     - moderate
+     - A wake 0.2 us after a 5 us vdd_lo ramp at ss_cold ended on trim 21, 0.77 dB.
+     - The datasheet asks for wake at least 20 us after vdd_lo reaches 1.62 V.
+     - None, a statement of use.

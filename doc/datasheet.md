@@ -23,7 +23,7 @@ raises done.
 | iref | input | 50 uA reference current |
 | clk | input | 50 MHz logic clock |
 | rst_n | input | Reset, active low, asserted asynchronously and released on clk |
-| wake | input | Starts the calibration, synchronous to clk |
+| wake | input | Starts the calibration, synchronous to clk. Assert it at least 20 us after vdd_lo has reached 1.62 V. An earlier wake can end the calibration on a wrong trim. |
 | tx_i[4:0], tx_q[4:0] | input | Symbol in sign and magnitude, bit 4 set for negative. The logic splits it onto the class-B DAC pairs. |
 | done | output | High once the calibration has finished |
 | trim[4:0] | output | Q trim code that the calibration found |

@@ -4,8 +4,10 @@ The detector chain turns the 915 MHz drain swing into two held levels and decide
 larger. lah_envdet divides each drain by about 5 with MIMs, amplifies outp - outm in a
 degenerated nfet pair with cascoded sinks, and takes the peak of the two pair outputs with nfet
 source followers into one envelope node. The pair sinks take their gate bias from a
-reference diode through a 60 kHz RC filter, which a timer shorts for the first 0.5 to 0.6 us
-after vdd_lo rises, because the unfiltered reference put most of the noise on the holds. Two RC poles remove the 1.83 GHz ripple, and CMOS
+reference diode through a 60 kHz RC filter, because the unfiltered reference put most of the
+noise on the holds. A timer shorts the filter for the first 0.5 to 0.6 us after vdd_lo rises,
+when vdd_lo rises quickly. On a slow ramp the timer follows vdd_lo and does not fire, and the
+filter settles in about 20 us. Two RC poles remove the 1.83 GHz ripple, and CMOS
 switches copy the result onto hold A (ha) or hold B (hb). lah_preamp compares the holds in two
 resistor-loaded pmos stages that store their own output offset on series MIMs, and lah_sacmp is
 a StrongARM latch with an SR latch behind it. Everything runs from vdd_lo. In a full-code run

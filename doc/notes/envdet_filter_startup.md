@@ -56,3 +56,13 @@ some 20 us.
 These are schematic transients in copies of the detector deck (build/noise/dev), in the
 configuration's tolerances. The hold switches stayed open, so the figure is the drift of the
 envelope node, which both holds copy.
+
+Runs outside the project on the design before the DAC gate resistors, with the detector,
+preamplifier and comparator on transistors and lah_ctrl in d_cosim (ss_cold, vdd at 2.4 V,
+vdd_lo ramped from 0 to 1.62 V, nominal sample), showed what a wake too soon after vdd_lo
+costs. A wake 0.13 us after a 100 ns ramp, with the whole transmitter and the extracted core,
+ended on trim 16 with 0.231 dB on the worst sign pair, and a wake 0.2 us after a 5 us ramp on
+trim 21 with 0.77 dB (trim 31 at tt). A wake 10 or 20 us after a 5 us ramp, or 0.5 to 0.7 us
+after a 100 ns ramp, ended on trim 14 with the half cell, as with steady supplies (0.034 dB),
+and 20 us after a 5 us ramp did so at tt and ff_hot as well. The datasheet therefore asks for
+wake at least 20 us after vdd_lo has reached 1.62 V.
