@@ -121,14 +121,40 @@ proc rcreturn::read_op {path} {
 # each net a dense mesh, mostly of resistors far above the few that carry the current, and
 # the mesh makes every factorisation slow. Returns {text dropped}.
 proc rcreturn::prune {text ohms} {
+    set lines [split $text \n]
+
+    # lowest resistance at each node
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase r* [lindex $words 0]] && [llength $words] >= 4} {
+            set value [fingers::number [lindex $words 3]]
+            foreach node [lrange $words 1 2] {
+                if {![info exists lowest($node)] || $value < $lowest($node)} {
+                    set lowest($node) $value
+                }
+            }
+        }
+    }
+
+    # A node whose every resistor is above the threshold keeps its lowest one, because it
+    # would float in the solve without it (the body of a poly resistor, seen through the
+    # substrate alone).
     set kept {}
     set dropped 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase r* [lindex $words 0]] && [llength $words] >= 4
-                && [fingers::number [lindex $words 3]] > $ohms} {
-            incr dropped
-            continue
+        if {[string match -nocase r* [lindex $words 0]] && [llength $words] >= 4} {
+            set value [fingers::number [lindex $words 3]]
+            set needed 0
+            foreach node [lrange $words 1 2] {
+                if {$lowest($node) > $ohms && $value == $lowest($node)} {
+                    set needed 1
+                }
+            }
+            if {$value > $ohms && !$needed} {
+                incr dropped
+                continue
+            }
         }
         lappend kept $line
     }
@@ -150,8 +176,9 @@ proc rcreturn::for_dc {text net} {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -nocase -- [lindex $words 0] {
             x* {
-                set nodes [lrange $words 1 4]
-                if {[llength [lsearch -all -inline -not [lmap node $nodes {on_net $node $net}] 1]] == 0} {
+                lassign [device $words] model nodes
+                if {[string match *fet* $model]
+                        && [llength [lsearch -all -inline -not [lmap node $nodes {on_net $node $net}] 1]] == 0} {
                     lappend dummies {*}$nodes
                     continue
                 }
@@ -238,8 +265,19 @@ proc rcreturn::on_net {node net} {
     return [expr {$node eq $net || [string first ${net}__ $node] == 0}]
 }
 
+# Model and nodes of a device line of the extracted netlist, the model being the kit's
+# (sky130_fd_pr__ and the rest) and the nodes the words between the name and the model.
+proc rcreturn::device {words} {
+    set index [lsearch -glob $words sky130_fd_pr__*]
+    if {$index < 2} {
+        error "device line names no kit model after its nodes: [join $words]"
+    }
+    return [list [lindex $words $index] [lrange $words 1 $index-1]]
+}
+
 # Every transistor terminal node of net, and for each of them the nodes and resistances that
-# join it, from the text of an extracted netlist.
+# join it, from the text of an extracted netlist. The body of a poly resistor is no
+# transistor terminal, and carries no current at DC.
 proc rcreturn::terminals {text net} {
     set terminals [dict create]
     set resistors {}
@@ -247,10 +285,12 @@ proc rcreturn::terminals {text net} {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -nocase -- [lindex $words 0] {
             x* {
-                if {[llength $words] < 6} {
-                    error "transistor line is too short: $line"
+                lassign [device $words] model nodes
+                if {![string match *fet* $model]} continue
+                if {[llength $nodes] != 4} {
+                    error "transistor line has [llength $nodes] terminals, not four: $line"
                 }
-                foreach node [lrange $words 1 4] {
+                foreach node $nodes {
                     if {[on_net $node $net] && $node ne $net} {
                         dict set terminals $node {}
                     }

@@ -81,12 +81,37 @@ test rcreturn-2.3 {a garbled resistance fails} -body {
     rcreturn::terminals [string map {" 0.3k" " 0.3x"} $netlist] vss
 } -returnCodes error -result {unreadable number '0.3x'}
 
+test rcreturn-2.5 {a poly resistor's body on the net is no transistor terminal} -body {
+    set with_resistor [string map [list "Rw1 " "X3 a b vss__l1xt3 sky130_fd_pr__res_high_po_0p69 l=0.6\nRw1 "] $netlist]
+    rcreturn::terminals $with_resistor vss
+} -result {vss__l1xt1 {{vss__l1xn1 100.0} {vss__l1xn2 300.0} {vss__l1xt2 10.0}} vss__l1xt2 {{vss__l1xn2 50.0} {vss__l1xt1 10.0}}}
+
+test rcreturn-2.6 {a device line without a kit model fails} -body {
+    rcreturn::terminals [string map {sky130_fd_pr__nfet_01v8 nmos} $netlist] vss
+} -returnCodes error -match glob -result {device line names no kit model after its nodes: X1 out g*}
+
+test rcreturn-2.7 {a transistor line with three terminals fails} -body {
+    rcreturn::terminals [string map {"X1 out g vss__l1xt1 vss " "X1 out g vss__l1xt1 "} $netlist] vss
+} -returnCodes error -match glob -result {transistor line has 3 terminals, not four: X1*}
+
 # PRUNING
 
 test rcreturn-2.4 {resistors above the threshold are dropped, suffixes read, the rest kept} -body {
     lassign [rcreturn::prune $netlist 200] text dropped
     list $dropped [regexp -all -line {^R} $text] [string match "*Rw2 *" $text] [string match "*Rw1 *" $text]
 } -result {1 4 0 1}
+
+test rcreturn-2.8 {a node whose every resistor is above the threshold keeps its lowest} -body {
+    set isolated [string map [list ".ends" "Rw6 vss__l1xt3 vss__l1xn1 20k\nRw7 vss__l1xn2 vss__l1xt3 50k\n.ends"] $netlist]
+    lassign [rcreturn::prune $isolated 200] text dropped
+    list $dropped [string match "*Rw6 *" $text] [string match "*Rw7 *" $text] [string match "*Rw2 *" $text]
+} -result {2 1 0 0}
+
+test rcreturn-2.9 {the lowest is kept in either order of the lines} -body {
+    set isolated [string map [list ".ends" "Rw7 vss__l1xn2 vss__l1xt3 50k\nRw6 vss__l1xt3 vss__l1xn1 20k\n.ends"] $netlist]
+    lassign [rcreturn::prune $isolated 200] text dropped
+    list $dropped [string match "*Rw6 *" $text] [string match "*Rw7 *" $text]
+} -result {2 1 0}
 
 # WIRING RISE
 
@@ -180,6 +205,12 @@ test rcreturn-5.2 {a terminal that a real device uses stays} -body {
     lassign [rcreturn::for_dc [string map {"X1 out g vss__l1xt1" "X1 out g vss__l1xt9"} $dummy_netlist] vss] text eliminated
     list $eliminated [regexp -all -line {^R} $text]
 } -result {0 4}
+
+test rcreturn-5.4 {a poly resistor with every node on the net is no dummy, and the terminal it shares stays} -body {
+    set with_resistor [string map [list ".ends" "X3 vss__l1xt9 vss__l1xn1 vss sky130_fd_pr__res_high_po_0p69 l=0.6\n.ends"] $dummy_netlist]
+    lassign [rcreturn::for_dc $with_resistor vss] text eliminated
+    list $eliminated [llength [lsearch -all [split $text \n] X*]]
+} -result {0 2}
 
 test rcreturn-5.3 {a netlist with no .ends fails} -body {
     rcreturn::for_dc [string map {.ends ""} $dummy_netlist] vss
