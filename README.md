@@ -28,7 +28,7 @@ Run time of the extracted core); rc_return also simulates the netlist with the w
 resistance. `signoff/lah_core.toml` signs the core off on Magic's netlist finger by finger.
 The other blocks are hand-written SPICE schematics with junction areas and the wire-load
 estimates of `spice/lah_tx.spice`. Every figure comes from the clean-clone run of `make test`
-on commit 13f3a2c (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`, ngspice
+on commit 39dd8cd (`signoff run` on `signoff/lahstack.toml` and `signoff/lah_core.toml`, ngspice
 45, Icarus and OpenROAD), and the bench that printed it is named in the first column. The same
 run made `doc/datasheet.md` and `doc/cal.md`.
 
@@ -37,50 +37,54 @@ run made `doc/datasheet.md` and `doc/cal.md`.
 | QPSK symbols sent wrong after the wake calibration (txrun) | 0 | 0 | 0 | 0 |
 | Wake to done, ns (txrun) | at most 1000 | 919.2 | 919.2 | 919.2 |
 | Trim code found (txrun) | 1 to 30 | 14 | 14 | 14 |
-| I/Q mismatch after calibration, worst sign pair, dB (txrun) | at most 0.2 at tt | 0.026 | 0.024 | 0.024 |
-| QPSK EVM after calibration, % (txrun) | | 0.12 | 0.29 | 0.34 |
-| Output power at full code and 2.4 V, dBm (pa) | at least 8 | 10.26 | 10.65 | 10.44 |
-| Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 28.5 | 27.9 | 25.0 |
-| Stack supply power at full code and 2.4 V, mW (pa) | | 37.3 | 41.6 | 44.2 |
-| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 77.9 | |
-| Output power at full code and 2.7 V, dBm (pa) | at least 8 | 10.57 | 11.11 | 11.02 |
-| Output power at full code and 3.0 V, dBm (pa) | at least 8 | 10.75 | 11.39 | 11.38 |
-| Stack drain efficiency at full code and 3.0 V, % (pa) | | 24.4 | 25.3 | 23.5 |
-| Output power at 2.4 V, Q at trim 31 with the half cell, dBm (pa_trim31) | at least 8 | 10.97 | 11.22 | 10.91 |
-| Stack drain efficiency at 2.4 V, Q at trim 31 with the half cell, % (pa_trim31) | at least 18 | 30.6 | 29.3 | 25.9 |
-| Supply power at 3.0 V with the LO drivers, Q at trim 31 with the half cell, mW (pa_trim31) | at most 100 | | 83.5 | |
-| Smallest code step of any DAC, LSB (dac) | at least 0 | 0.861 | 0.840 | 0.849 |
-| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.140 | 0.151 | 0.163 |
-| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.64 | 1.61 | 1.63 |
-| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.24 | 1.31 | 1.33 |
-| Peak Vds of any stack FET, full code, 3.0 V, Q at trim 31 (pa_trim31) | at most 1.98 V | 1.74 | 1.67 | 1.68 |
-| Peak Vgd of any stack FET, full code, 3.0 V, Q at trim 31 (pa_trim31) | at most 1.98 V | 1.25 | 1.33 | 1.34 |
+| I/Q mismatch after calibration, worst sign pair, dB (txrun) | at most 0.2 at tt | 0.027 | 0.024 | 0.023 |
+| QPSK EVM after calibration, % (txrun) | | 0.11 | 0.11 | 0.11 |
+| Output power at full code and 2.4 V, dBm (pa) | at least 8 | 10.20 | 10.77 | 10.61 |
+| Stack drain efficiency at full code and 2.4 V, % (pa) | at least 18 | 28.3 | 28.0 | 25.1 |
+| Stack supply power at full code and 2.4 V, mW (pa) | | 37.0 | 42.6 | 45.8 |
+| Supply power at full code and 3.0 V with the LO drivers, mW (pa) | at most 100 | | 79.3 | |
+| Output power at full code and 2.7 V, dBm (pa) | at least 8 | 10.51 | 11.25 | 11.23 |
+| Output power at full code and 3.0 V, dBm (pa) | at least 8 | 10.69 | 11.55 | 11.61 |
+| Stack drain efficiency at full code and 3.0 V, % (pa) | | 24.3 | 25.5 | 23.8 |
+| Output power at 2.4 V, Q at trim 31 with the half cell, dBm (pa_trim31) | at least 8 | 10.89 | 11.31 | 11.02 |
+| Stack drain efficiency at 2.4 V, Q at trim 31 with the half cell, % (pa_trim31) | at least 18 | 30.4 | 29.3 | 25.8 |
+| Supply power at 3.0 V with the LO drivers, Q at trim 31 with the half cell, mW (pa_trim31) | at most 100 | | 84.9 | |
+| Smallest code step of any DAC, LSB (dac) | at least 0 | 0.862 | 0.838 | 0.842 |
+| Largest DNL over codes 0 to 11 of any DAC, LSB (dac) | at most 0.5 | 0.141 | 0.154 | 0.167 |
+| Peak Vds of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.64 | 1.62 | 1.65 |
+| Peak Vgd of any stack FET, full code, 3.0 V (stress_full) | at most 1.98 V | 1.24 | 1.32 | 1.33 |
+| Peak Vds of any stack FET, full code, 3.0 V, Q at trim 31 (pa_trim31) | at most 1.98 V | 1.73 | 1.68 | 1.70 |
+| Peak Vgd of any stack FET, full code, 3.0 V, Q at trim 31 (pa_trim31) | at most 1.98 V | 1.25 | 1.34 | 1.34 |
 | Peak Vds of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 0.96 | 1.00 | 1.09 |
 | Peak Vgd of any stack FET, zero code, 3.0 V (stress_zero) | at most 1.98 V | 1.06 | 1.07 | 1.09 |
 | Peak Vds of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 1.14 | 1.11 | 1.07 |
 | Peak Vgd of any stack FET, supply ramps to 3.0 V (ramp) | at most 1.98 V | 0.53 | 0.60 | 0.69 |
-| Highest voltage at outp and outm, full code, 3.0 V, V (stress_full) | at most 5.5 | 4.89 | 5.00 | 4.98 |
-| Highest voltage at outp and outm, 3.0 V, Q at trim 31, V (pa_trim31) | at most 5.5 | 5.06 | 5.16 | 5.12 |
-| Pad clamp conduction over the last 50 LO cycles, full code, 3.0 V, uA (pa) | at most 10 | 1.47 | 1.52 | 1.55 |
-| Rise of the core vss wiring over the stack current, DC, I+ and Q+ at 15, ohm (rc_return, resistive core) | at most 0.1 | 0.0880 | 0.0748 | 0.0737 |
-| Loss of I+ full-code current to the wiring resistance, LO at rest, % (rc_return) | | 13.2 | 6.9 | 5.7 |
-| I/Q coupling added by the wiring resistance, LO at rest, points (rc_return) | | 0.24 | 0.39 | 0.33 |
-| Trim span at the output, code 0 to 31, dB (model_agree) | at least 3.2 | 3.57 | 3.42 | 3.32 |
-| Worst untrimmed sign pair at code 12 over 10 samples, dB (signpair) | at most 0.06 | 0.039 | | |
+| Peak Vds of any stack FET after I+ and Q+ step from 0 to 15, 3.0 V, worst of vdd_lo 1.62 and 1.98 V and trims 14 and 31 (code_step) | at most 1.98 V | 1.85 | 1.73 | 1.75 |
+| Peak Vds of any stack FET after I+ at 15 hands over to I-, Q+ at 15, 3.0 V, as above (code_step) | at most 1.98 V | 1.89 | 1.79 | 1.76 |
+| Peak Vgd of any stack FET after the step or the hand-over, 3.0 V, as above (code_step) | at most 1.98 V | 1.34 | 1.42 | 1.48 |
+| Highest voltage at outp and outm, full code, 3.0 V, V (stress_full) | at most 5.5 | 4.89 | 5.03 | 5.02 |
+| Highest voltage at outp and outm, 3.0 V, Q at trim 31, V (pa_trim31) | at most 5.5 | 5.04 | 5.18 | 5.16 |
+| Highest voltage at outp and outm while the codes step, 3.0 V, as above, V (code_step) | at most 5.5 | 5.25 | 5.26 | 5.21 |
+| Pad clamp conduction over the last 50 LO cycles, full code, 3.0 V, uA (pa) | at most 10 | 1.39 | 1.64 | 3.33 |
+| Rise of the core vss wiring over the stack current, DC, I+ and Q+ at 15, ohm (rc_return, resistive core) | at most 0.1 | 0.0869 | 0.0755 | 0.0744 |
+| Loss of I+ full-code current to the wiring resistance, LO at rest, % (rc_return) | | 13.1 | 7.1 | 5.8 |
+| I/Q coupling added by the wiring resistance, LO at rest, points (rc_return) | | 0.27 | 0.42 | 0.36 |
+| Trim span at the output, code 0 to 31, dB (model_agree) | at least 3.2 | 3.48 | 3.36 | 3.23 |
+| Worst untrimmed sign pair at code 12 over 10 samples, dB (signpair) | at most 0.06 | 0.046 | | |
 | Wrong decisions, holds at +-0.5 and +-1 mV, code-12 drive of the corner (decide) | 0 | 0 | 0 | 0 |
 | Wrong decisions over 10 mismatch samples (decide) | 0 | 0 | | |
-| Worst comparator offset over the preamp gain of 10 samples, uV (decide) | | 199 | | |
-| Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 24.5 | 31.8 | 38.3 |
-| Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.208 | | |
+| Worst comparator offset over the preamp gain of 10 samples, uV (decide) | | 147 | | |
+| Detector common-mode rejection at 915 MHz, dB (envdet) | at least 20 | 24.7 | 31.3 | 37.2 |
+| Output amplitude 15 ns after a 0 to 12 step of I+, error % (dac_step) | at most 0.3 | 0.024 | | |
 | Area of the drawn core lah_core, um2 (layout) | | | 89,758 | |
-| Model full-code power against transistors at 2.4 V, dB (model_agree, model) | at most 0.5 | 0.106 | 0.106 | 0.095 |
-| Full-code phase at 2.4 V against the small-signal phase, model and transistors, degrees (model_agree) | | -2.65, -2.76 | -5.22, -4.85 | -7.74, -7.10 |
-| I/Q mismatch after calibration, worst of 30 samples, dB (cal, model) | at most 0.2 | 0.108 | | |
-| I/Q mismatch before calibration, worst of 30 samples, dB (cal, model) | | 0.364 | | |
-| Residual over one trim step, of half the step plus the band (trim_step, model) | at most 1 | 0.994 | | |
-| 16-QAM EVM after calibration, % (qam, model) | stretch, at most 8 | | 5.5 | |
-| 16-QAM EVM through the table found at the corner, % (qam_table, model) | at most 2.5 | 1.56 | 1.77 | 1.16 |
-| 16-QAM EVM through the tt table, % (qamrun) | at most 3 at tt | | 2.28 | |
+| Model full-code power against transistors at 2.4 V, dB (model_agree, model) | at most 0.5 | 0.099 | 0.112 | 0.104 |
+| Full-code phase at 2.4 V against the small-signal phase, model and transistors, degrees (model_agree) | | -2.53, -2.65 | -5.78, -5.31 | -8.56, -7.87 |
+| I/Q mismatch after calibration, worst of 30 samples, dB (cal, model) | at most 0.2 | 0.071 | | |
+| I/Q mismatch before calibration, worst of 30 samples, dB (cal, model) | | 0.481 | | |
+| Residual over one trim step, of half the step plus the band (trim_step, model) | at most 1 | 0.993 | | |
+| 16-QAM EVM after calibration, % (qam, model) | stretch, at most 8 | | 5.8 | |
+| 16-QAM EVM through the table found at the corner, % (qam_table, model) | at most 2.5 | 1.48 | 1.45 | 1.43 |
+| 16-QAM EVM through the tt table, % (qamrun) | at most 3 at tt | | 2.59 | |
 | Failed checks of the logic bench (logic, Icarus) | 0 | | 0 | |
 | Unknown outputs in the reset test (logic, Icarus) | 0 | | 0 | |
 | Routing violations of lah_ctrl (flow, OpenROAD) | 0 | | 0 | |
@@ -88,11 +92,10 @@ run made `doc/datasheet.md` and `doc/cal.md`.
 | Worst setup and hold slack of lah_ctrl at the fast library, ns (flow) | at least 0 | | 3.158, 0.185 | |
 | Cell area of lah_ctrl, um2, and its instances (flow) | | | 10,898, 1,050 | |
 
-The clean-clone `.ci/run` of commit 13f3a2c took 57 minutes on 8 cores (3,399 s, of which
-2,306 s for the rows of `signoff/lahstack.toml` and 635 s for its planted faults) and ended in
+The clean-clone `.ci/run` of commit 39dd8cd took 24 minutes on 8 cores (1,453 s, of which
+934 s for the rows of `signoff/lahstack.toml` and 292 s for its planted faults) and ended in
 SIGNOFF PASS for both `signoff/lah_core.toml` and `signoff/lahstack.toml`. Every row is met,
-the stretch rows included. The run time misses the 30 minutes aimed at and is on the pending
-list.
+the stretch rows included.
 
 lah_core measures 239.7 by 374.5 um. It passes DRC in the kit's KLayout deck and Magic's full
 rules and matches its schematic in LVS (`signoff run signoff/lah_core.toml`, SIGNOFF PASS).
@@ -119,6 +122,14 @@ inductors and a lattice balun from 470 ohm between the drains to 50 ohm. pa_trim
 with Q at trim 31 and the half cell on, where the calibration can leave it, and takes its stress
 over the whole run (Output pads above the supply, Output power at the worst corner).
 
+code_step drives every digital pin of lah_tx from a sky130_fd_sc_hd__inv_2 on vdd_lo and, at
+3.0 V with the LO running, steps I+ and Q+ from 0 to 15, hands I+ over to I- and returns both
+to 0, eight times over, each time an eighth of an LO cycle later. It runs with vdd_lo at 1.62
+and 1.98 V at every corner, and with the trim at 14, where the calibration ends, and at 31,
+both with the half cell on. It judges the stack stress after each kind of transition and the
+pad voltage over the whole run, and its figures are the highest stress and pad voltage that
+the datasheet states (Stack stress when the codes step).
+
 txrun runs the whole transmitter for 1.5 us with lah_ctrl in d_cosim: reset, wake, the trim
 search, then I-only and Q-only symbols of both signs at code 12 and eight QPSK symbols of 40 ns.
 The detector benches first run the transmitter at I+ code 12 and drive the drains with the
@@ -129,20 +140,21 @@ microcontroller writes through a synchronous port (Logic). qam_table fits the en
 at each corner, its cross-axis turn included, and searches the table's codes for the lowest
 EVM. qamrun sends the 16 symbols through the whole transmitter on transistors after the wake
 calibration, once through the reset table and once through the tt table of
-`benches/qam_table_tt.txt`, written by the bench through the port. The qam_table figures and
-qamrun at tt come from the clean-clone run of commit 13f3a2c, and qamrun at ss_cold and ff_hot
-from `make qamrun-corners` with the same table (commit b9d25a4), lah_core extracted (16-QAM on
-transistors, Envelope model):
+`benches/qam_table_tt.txt`, written by the bench through the port. That table was found on
+the model of commit b9d25a4. The qam_table figures and qamrun at tt come from the clean-clone
+run of commit 39dd8cd, and qamrun at ss_cold and ff_hot from the same bench run alone on that
+commit, as `make qamrun-corners` runs it, lah_core extracted (16-QAM on transistors, Envelope
+model):
 
 | 16-QAM EVM after calibration, % | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| Through the reset table (qamrun) | | 5.46 | 6.65 | 7.62 |
-| Through the tt table (qamrun, row qam_transistor at tt) | at most 3 | 1.99 | 2.28 | 3.02 |
-| Through the table found at the corner (qam_table, model, row qam_table_model) | at most 2.5 | 1.56 | 1.77 | 1.16 |
-| Through the tt table (qam_table, model) | | 2.33 | 1.77 | 2.33 |
+| Through the reset table (qamrun) | | 5.43 | 6.92 | 8.02 |
+| Through the tt table (qamrun, row qam_transistor at tt) | at most 3 | 2.01 | 2.59 | 3.58 |
+| Through the table found at the corner (qam_table, model, row qam_table_model) | at most 2.5 | 1.48 | 1.45 | 1.43 |
+| Through the tt table (qam_table, model) | | 2.40 | 1.93 | 2.76 |
 
 qamrun runs at tt in CI, and `make qamrun-corners` runs it at ss_cold and ff_hot. The table
-costs 0.43 dB of mean output power on transistors (8.35 against 8.78 dBm at tt).
+costs 0.42 dB of mean output power on transistors (8.55 against 8.97 dBm at tt).
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast

@@ -33,12 +33,12 @@ raises done.
 Transistor figures ("extracted core") come from ngspice with the RF core lah_core (the four
 DACs, the mixer and the stacked pair) simulated from its extracted layout with wiring
 capacitance only, and the other blocks (lah_envdet, lah_ladder, lah_lodrv, lah_preamp,
-lah_sacmp, lah_trim) from their schematics. rc_return alone ("extracted core with resistance")
-simulates lah_core as extracted with the resistance of its wiring as well. Figures marked
-"model" come from the Verilog-A envelope model fed by transistor runs, "RTL in Icarus" from the
-logic's bench and "OpenROAD" from the flow of the logic. Min and max are taken over every
-corner, supply point and mismatch sample of a row, and a corner with several runs shows their
-range. A stretch row gates nothing.
+lah_sacmp, lah_trim, sky130_fd_sc_hd__inv_2) from their schematics. rc_return alone ("extracted
+core with resistance") simulates lah_core as extracted with the resistance of its wiring as
+well. Figures marked "model" come from the Verilog-A envelope model fed by transistor runs,
+"RTL in Icarus" from the logic's bench and "OpenROAD" from the flow of the logic. Min and max
+are taken over every corner, supply point and mismatch sample of a row, and a corner with
+several runs shows their range. A stretch row gates nothing.
 
 ### Rows of the specification
 
@@ -46,54 +46,59 @@ range. A stretch row gates nothing.
 |---|---|---|---|---|---|---|---|---|---|
 | QPSK symbols sent wrong by the whole transmitter after its wake calibration (`tx_symbols`) | txrun, extracted core | at most 0 | symbols | 0 | 0 | 0 | 0 | 0 | met |
 | Time from wake to the end of the trim search, whole transmitter (`cal_time`) | txrun, extracted core | at most 1000 | ns | 919.2 | 919.2 | 919.2 | 919.2 | 919.2 | met |
-| I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, whole transmitter at typical (`tx_balance_typ`) | txrun, extracted core | at most 0.2 | dB | 0.0242 | 0.0242 |  | 0.0242 |  | met |
+| I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, whole transmitter at typical (`tx_balance_typ`) | txrun, extracted core | at most 0.2 | dB | 0.0244 | 0.0244 |  | 0.0244 |  | met |
 | Routing violations of the logic after the stock OpenROAD flow (`flow_route`) | flow, OpenROAD | at most 0 | violations | 0 | 0 |  | 0 |  | met |
 | Worst setup slack of the logic at the slow library corner with 5 % derate (`flow_setup_slow`) | flow, OpenROAD | at least 0 | ns | 1.631 | 1.631 |  | 1.631 |  | met |
 | Worst hold slack of the logic at the slow library corner with 5 % derate (`flow_hold_slow`) | flow, OpenROAD | at least 0 | ns | 0.3945 | 0.3945 |  | 0.3945 |  | met |
 | Worst setup slack of the logic at the fast library corner with 5 % derate (`flow_setup_fast`) | flow, OpenROAD | at least 0 | ns | 3.158 | 3.158 |  | 3.158 |  | met |
 | Worst hold slack of the logic at the fast library corner with 5 % derate (`flow_hold_fast`) | flow, OpenROAD | at least 0 | ns | 0.1846 | 0.1846 |  | 0.1846 |  | met |
-| I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, model fed by transistor samples (`iq_after_cal`) | cal, model | at most 0.2 | dB | 0.0084 | 0.108 | 0.0084 to 0.108 (30 samples) |  |  | met |
-| Smallest output amplitude step over each DAC's 16 codes, monotonic when not negative (`dac_monotonic`) | dac, extracted core | at least 0 | LSB | 0.8401 | 0.8609 | 0.8609 | 0.8401 | 0.8485 | met |
-| Largest DNL magnitude of output amplitude over codes 0 to 11, worst of the four DACs (`dac_dnl`) | dac, extracted core | at most 0.5 | LSB | 0.1401 | 0.1634 | 0.1401 | 0.1507 | 0.1634 | met |
-| Model full-code output power against the transistors at 2.4 V (`model_agree`) | model_agree, model | at most 0.5 | dB | 0.095 | 0.1064 | 0.1064 | 0.1064 | 0.095 | met |
-| Full-code saturated output power into 50 ohm at 2.4 V (`psat_2v4`) | pa, extracted core | at least 8 | dBm | 10.26 | 10.65 | 10.26 | 10.65 | 10.44 | met |
-| Stack drain efficiency at full code and 2.4 V, output power over stack supply power (`drain_eff_2v4`) | pa, extracted core | at least 18 | % | 25.04 | 28.45 | 28.45 | 27.89 | 25.04 | met |
-| Supply power at full code and 3.0 V with the LO drivers, on transistors (`supply_power_3v0`) | pa, extracted core | at most 100 | mW | 77.85 | 77.85 |  | 77.85 |  | met |
-| Peak drain-source voltage of every stack FET at 3.0 V and full code (`vds_full_3v0`) | stress_full, extracted core | at most 1.98 | V | 1.609 | 1.644 | 1.644 | 1.609 | 1.626 | met |
-| Peak gate-drain voltage of every stack FET at 3.0 V and full code (`vgd_full_3v0`) | stress_full, extracted core | at most 1.98 | V | 1.238 | 1.329 | 1.238 | 1.315 | 1.329 | met |
-| Peak drain-source voltage of every stack FET at 3.0 V, all-zero codes with keep-alive (`vds_zero_3v0`) | stress_zero, extracted core | at most 1.98 | V | 0.9633 | 1.088 | 0.9633 | 0.9962 | 1.088 | met |
-| Peak gate-drain voltage of every stack FET at 3.0 V, all-zero codes with keep-alive (`vgd_zero_3v0`) | stress_zero, extracted core | at most 1.98 | V | 1.062 | 1.088 | 1.062 | 1.073 | 1.088 | met |
+| I/Q amplitude mismatch after the wake calibration, worst of the four sign pairs, model fed by transistor samples (`iq_after_cal`) | cal, model | at most 0.2 | dB | 0.0091 | 0.0707 | 0.0091 to 0.0707 (30 samples) |  |  | met |
+| Smallest output amplitude step over each DAC's 16 codes, monotonic when not negative (`dac_monotonic`) | dac, extracted core | at least 0 | LSB | 0.8382 | 0.8615 | 0.8615 | 0.8382 | 0.8423 | met |
+| Largest DNL magnitude of output amplitude over codes 0 to 11, worst of the four DACs (`dac_dnl`) | dac, extracted core | at most 0.5 | LSB | 0.1405 | 0.167 | 0.1405 | 0.1538 | 0.167 | met |
+| Model full-code output power against the transistors at 2.4 V (`model_agree`) | model_agree, model | at most 0.5 | dB | 0.0986 | 0.1119 | 0.0986 | 0.1119 | 0.1035 | met |
+| Full-code saturated output power into 50 ohm at 2.4 V (`psat_2v4`) | pa, extracted core | at least 8 | dBm | 10.2 | 10.77 | 10.2 | 10.77 | 10.61 | met |
+| Stack drain efficiency at full code and 2.4 V, output power over stack supply power (`drain_eff_2v4`) | pa, extracted core | at least 18 | % | 25.09 | 28.3 | 28.3 | 28.03 | 25.09 | met |
+| Supply power at full code and 3.0 V with the LO drivers, on transistors (`supply_power_3v0`) | pa, extracted core | at most 100 | mW | 79.29 | 79.29 |  | 79.29 |  | met |
+| Peak drain-source voltage of every stack FET at 3.0 V and full code (`vds_full_3v0`) | stress_full, extracted core | at most 1.98 | V | 1.621 | 1.649 | 1.639 | 1.621 | 1.649 | met |
+| Peak gate-drain voltage of every stack FET at 3.0 V and full code (`vgd_full_3v0`) | stress_full, extracted core | at most 1.98 | V | 1.237 | 1.335 | 1.237 | 1.322 | 1.335 | met |
+| Peak drain-source voltage of every stack FET at 3.0 V, all-zero codes with keep-alive (`vds_zero_3v0`) | stress_zero, extracted core | at most 1.98 | V | 0.9634 | 1.085 | 0.9634 | 0.9951 | 1.085 | met |
+| Peak gate-drain voltage of every stack FET at 3.0 V, all-zero codes with keep-alive (`vgd_zero_3v0`) | stress_zero, extracted core | at most 1.98 | V | 1.06 | 1.085 | 1.06 | 1.069 | 1.085 | met |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | logic, RTL in Icarus | at most 0 | checks | 0 | 0 |  | 0 |  | met |
 | Outputs unknown after reset in Icarus (`logic_reset`) | logic, RTL in Icarus | at most 0 | outputs | 0 | 0 |  | 0 |  | met |
-| 16-QAM EVM after calibration, on the model (`evm_16qam`) | qam, model | at most 8 | % | 5.501 | 5.501 |  | 5.501 |  | met (stretch) |
-| Saturated output power at 2.4 V at the worst corner (`psat_2v4_stretch`) | pa, extracted core | at least 10 | dBm | 10.26 | 10.65 | 10.26 | 10.65 | 10.44 | met (stretch) |
+| 16-QAM EVM after calibration, on the model (`evm_16qam`) | qam, model | at most 8 | % | 5.784 | 5.784 |  | 5.784 |  | met (stretch) |
+| Saturated output power at 2.4 V at the worst corner (`psat_2v4_stretch`) | pa, extracted core | at least 10 | dBm | 10.2 | 10.77 | 10.2 | 10.77 | 10.61 | met (stretch) |
 
 ### Rows of the project and its design review
 
 | Figure (row) | Bench, source | Limit | Unit | Min | Max | ss_cold | tt | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Full-code saturated output power into 50 ohm across the battery range, with the stack drain efficiency printed beside it (`psat_supply`) | pa, extracted core | at least 8 | dBm | 10.26 | 11.39 | 10.26 to 10.75 (3 runs) | 10.65 to 11.39 (3 runs) | 10.44 to 11.38 (3 runs) | met |
-| 16-QAM EVM of the whole transmitter on transistors after its wake calibration, through the predistortion table of benches/qam_table_tt.txt written through the logic's port (`qam_transistor`) | qamrun, extracted core | at most 3 | % | 2.279 | 2.279 |  | 2.279 |  | met |
-| Largest rise of the drawn core's vss wiring above its pin at any transistor terminal, over the stack current, whole transmitter at DC with I+ and Q+ at code 15 and the LO at rest, on the core extracted with resistance (`vss_return`) | rc_return, extracted core with resistance | at most 0.1 | ohm | 0.07374 | 0.08797 | 0.08797 | 0.07481 | 0.07374 | met |
+| Full-code saturated output power into 50 ohm across the battery range, with the stack drain efficiency printed beside it (`psat_supply`) | pa, extracted core | at least 8 | dBm | 10.2 | 11.61 | 10.2 to 10.69 (3 runs) | 10.77 to 11.55 (3 runs) | 10.61 to 11.61 (3 runs) | met |
+| 16-QAM EVM of the whole transmitter on transistors after its wake calibration, through the predistortion table of benches/qam_table_tt.txt written through the logic's port (`qam_transistor`) | qamrun, extracted core | at most 3 | % | 2.585 | 2.585 |  | 2.585 |  | met |
+| Largest rise of the drawn core's vss wiring above its pin at any transistor terminal, over the stack current, whole transmitter at DC with I+ and Q+ at code 15 and the LO at rest, on the core extracted with resistance (`vss_return`) | rc_return, extracted core with resistance | at most 0.1 | ohm | 0.07443 | 0.08685 | 0.08685 | 0.07545 | 0.07443 | met |
 | Trim code found by the wake calibration of the whole transmitter, inside its range and off both ends (`cal_trim_found`) | txrun, extracted core | at least 1, at most 30 | code | 14 | 14 | 14 | 14 | 14 | met |
 | Wrong decisions of detector, preamp and comparator with the holds preset at +-0.5 mV and +-1 mV in both orders, the drains at the corner's own code-12 amplitude (`decide_wrong`) | decide, extracted core | at most 0 | decisions | 0 | 0 | 0 | 0 | 0 | met |
 | Wrong decisions of detector, preamp and comparator over mismatch samples, holds preset at +-0.5 mV and +-1 mV in both orders, the drains at each sample's own code-12 amplitude; each sample prints its comparator offset over the preamp gain (comparator_uv) (`decide_wrong_mismatch`) | decide, extracted core | at most 0 | decisions | 0 | 0 | 0 (10 samples) |  |  | met |
-| Peak drain-source voltage of every stack FET while the stack supply ramps 0 to 3.0 to 0 V with 100 ns and 10 us edges, zero code with keep-alive, LO inputs at rest (`ramp_vds`) | ramp, extracted core | at most 1.98 | V | 1.071 | 1.139 | 1.139 | 1.107 | 1.071 | met |
-| Peak gate-drain voltage of every stack FET while the stack supply ramps 0 to 3.0 to 0 V with 100 ns and 10 us edges, zero code with keep-alive, LO inputs at rest (`ramp_vgd`) | ramp, extracted core | at most 1.98 | V | 0.5348 | 0.6874 | 0.5348 | 0.6001 | 0.6874 | met |
-| Output amplitude of the whole transmitter at 915 MHz over three LO cycles centred 15 ns after the I+ DAC steps from 0 to 12, against its final value, through the trim buffer (`dac_step_settle`) | dac_step, extracted core | at most 0.3 | % | 0.2083 | 0.2083 | 0.2083 |  |  | met |
-| Worst untrimmed sign pair at code 12 (I- against I+, Q- against Q+), each DAC alone through the whole transmitter, over mismatch samples (`dac_sign_pair`) | signpair, extracted core | at most 0.06 | dB | 0.01444 | 0.03918 | 0.01444 to 0.03918 (10 samples) |  |  | met |
-| I+ against Q+ after the calibration on the model, the true ratio swept across one trim step at each end of the range and in its middle, worst residual over half the local step plus the band (`trim_step_residual`) | trim_step, model | at most 1 | of the allowance | 0.9937 | 0.9937 | 0.9937 |  |  | met |
-| Span of the Q trim from code 0 to 31 in the RF current of Q+ at code 12 through the mixer, drains on the supply, as model_agree measures it for the model's trim table (`trim_span_output`) | model_agree, model | at least 3.2 | dB | 3.325 | 3.567 | 3.567 | 3.419 | 3.325 | met |
-| Envelope detector rejection of drain common mode against differential drive at 915 MHz (`envdet_cm_rejection`) | envdet, extracted core | at least 20 | dB | 24.5 | 38.28 | 24.5 | 31.77 | 38.28 | met |
-| Peak drain-source voltage of every stack FET at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included (`vds_full_trim31`) | pa_trim31, extracted core | at most 1.98 | V | 1.666 | 1.737 | 1.737 | 1.666 | 1.683 | met |
-| Peak gate-drain voltage of every stack FET at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included (`vgd_full_trim31`) | pa_trim31, extracted core | at most 1.98 | V | 1.253 | 1.341 | 1.253 | 1.334 | 1.341 | met |
-| Full-code saturated output power into 50 ohm at 2.4 V, Q at trim 31 with the half cell on (`psat_2v4_trim31`) | pa_trim31, extracted core | at least 8 | dBm | 10.91 | 11.22 | 10.97 | 11.22 | 10.91 | met |
-| Stack drain efficiency at full code and 2.4 V, Q at trim 31 with the half cell on (`drain_eff_2v4_trim31`) | pa_trim31, extracted core | at least 18 | % | 25.91 | 30.59 | 30.59 | 29.3 | 25.91 | met |
-| Supply power at full code and 3.0 V with the LO drivers, Q at trim 31 with the half cell on (`supply_power_trim31`) | pa_trim31, extracted core | at most 100 | mW | 83.46 | 83.46 |  | 83.46 |  | met |
-| Highest voltage at outp and outm at 3.0 V and full code, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_3v0`) | stress_full, extracted core | at most 5.5 | V | 4.893 | 4.999 | 4.893 | 4.999 | 4.975 | met |
-| Highest voltage at outp and outm at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_trim31`) | pa_trim31, extracted core | at most 5.5 | V | 5.055 | 5.156 | 5.055 | 5.156 | 5.118 | met |
-| Largest forward conduction of any pad clamp diode over the last 50 LO cycles at 3.0 V and full code (`pad_clamp_off`) | pa, extracted core | at most 10 | uA | 1.468 | 1.552 | 1.468 | 1.52 | 1.552 | met |
-| 16-QAM EVM after the wake calibration on the model, through the predistortion table that the bench searches on the model of its own corner (`qam_table_model`) | qam_table, extracted core | at most 2.5 | % | 1.164 | 1.769 | 1.556 | 1.769 | 1.164 | met |
+| Peak drain-source voltage of every stack FET while the stack supply ramps 0 to 3.0 to 0 V with 100 ns and 10 us edges, zero code with keep-alive, LO inputs at rest (`ramp_vds`) | ramp, extracted core | at most 1.98 | V | 1.07 | 1.139 | 1.139 | 1.107 | 1.07 | met |
+| Peak gate-drain voltage of every stack FET while the stack supply ramps 0 to 3.0 to 0 V with 100 ns and 10 us edges, zero code with keep-alive, LO inputs at rest (`ramp_vgd`) | ramp, extracted core | at most 1.98 | V | 0.5347 | 0.6855 | 0.5347 | 0.5991 | 0.6855 | met |
+| Output amplitude of the whole transmitter at 915 MHz over three LO cycles centred 15 ns after the I+ DAC steps from 0 to 12, against its final value, through the trim buffer (`dac_step_settle`) | dac_step, extracted core | at most 0.3 | % | 0.02404 | 0.02404 | 0.02404 |  |  | met |
+| Worst untrimmed sign pair at code 12 (I- against I+, Q- against Q+), each DAC alone through the whole transmitter, over mismatch samples (`dac_sign_pair`) | signpair, extracted core | at most 0.06 | dB | 0.01086 | 0.04565 | 0.01086 to 0.04565 (10 samples) |  |  | met |
+| I+ against Q+ after the calibration on the model, the true ratio swept across one trim step at each end of the range and in its middle, worst residual over half the local step plus the band (`trim_step_residual`) | trim_step, model | at most 1 | of the allowance | 0.9926 | 0.9926 | 0.9926 |  |  | met |
+| Span of the Q trim from code 0 to 31 in the RF current of Q+ at code 12 through the mixer, drains on the supply, as model_agree measures it for the model's trim table (`trim_span_output`) | model_agree, model | at least 3.2 | dB | 3.233 | 3.476 | 3.476 | 3.358 | 3.233 | met |
+| Envelope detector rejection of drain common mode against differential drive at 915 MHz (`envdet_cm_rejection`) | envdet, extracted core | at least 20 | dB | 24.74 | 37.23 | 24.74 | 31.27 | 37.23 | met |
+| Peak drain-source voltage of every stack FET at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included (`vds_full_trim31`) | pa_trim31, extracted core | at most 1.98 | V | 1.679 | 1.728 | 1.728 | 1.679 | 1.705 | met |
+| Peak gate-drain voltage of every stack FET at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included (`vgd_full_trim31`) | pa_trim31, extracted core | at most 1.98 | V | 1.252 | 1.343 | 1.252 | 1.341 | 1.343 | met |
+| Full-code saturated output power into 50 ohm at 2.4 V, Q at trim 31 with the half cell on (`psat_2v4_trim31`) | pa_trim31, extracted core | at least 8 | dBm | 10.89 | 11.31 | 10.89 | 11.31 | 11.02 | met |
+| Stack drain efficiency at full code and 2.4 V, Q at trim 31 with the half cell on (`drain_eff_2v4_trim31`) | pa_trim31, extracted core | at least 18 | % | 25.75 | 30.39 | 30.39 | 29.28 | 25.75 | met |
+| Supply power at full code and 3.0 V with the LO drivers, Q at trim 31 with the half cell on (`supply_power_trim31`) | pa_trim31, extracted core | at most 100 | mW | 84.92 | 84.92 |  | 84.92 |  | met |
+| Peak drain-source voltage of every stack FET after I+ and Q+ step from 0 to 15 with the LO running, at 3.0 V, worst of eight LO phases (`vds_step_3v0`) | code_step, extracted core | at most 1.98 | V | 1.578 | 1.852 | 1.612 to 1.852 (4 runs) | 1.578 to 1.732 (4 runs) | 1.615 to 1.753 (4 runs) | met |
+| Peak gate-drain voltage of every stack FET after I+ and Q+ step from 0 to 15 with the LO running, at 3.0 V, worst of eight LO phases (`vgd_step_3v0`) | code_step, extracted core | at most 1.98 | V | 1.177 | 1.463 | 1.177 to 1.322 (4 runs) | 1.286 to 1.399 (4 runs) | 1.367 to 1.463 (4 runs) | met |
+| Peak drain-source voltage of every stack FET after I+ at 15 hands over to I- at 15 with Q+ at 15 and the LO running, at 3.0 V, worst of eight LO phases (`vds_sign_3v0`) | code_step, extracted core | at most 1.98 | V | 1.572 | 1.89 | 1.63 to 1.89 (4 runs) | 1.572 to 1.788 (4 runs) | 1.608 to 1.758 (4 runs) | met |
+| Peak gate-drain voltage of every stack FET after I+ at 15 hands over to I- at 15 with Q+ at 15 and the LO running, at 3.0 V, worst of eight LO phases (`vgd_sign_3v0`) | code_step, extracted core | at most 1.98 | V | 1.187 | 1.477 | 1.187 to 1.34 (4 runs) | 1.298 to 1.416 (4 runs) | 1.378 to 1.477 (4 runs) | met |
+| Highest voltage at outp and outm at 3.0 V while the codes step from 0 to full code, change sign and return to 0 with the LO running, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_step`) | code_step, extracted core | at most 5.5 | V | 4.818 | 5.256 | 4.818 to 5.247 (4 runs) | 4.91 to 5.256 (4 runs) | 4.892 to 5.211 (4 runs) | met |
+| Highest voltage at outp and outm at 3.0 V and full code, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_3v0`) | stress_full, extracted core | at most 5.5 | V | 4.885 | 5.032 | 4.885 | 5.032 | 5.021 | met |
+| Highest voltage at outp and outm at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_trim31`) | pa_trim31, extracted core | at most 5.5 | V | 5.04 | 5.185 | 5.04 | 5.185 | 5.158 | met |
+| Largest forward conduction of any pad clamp diode over the last 50 LO cycles at 3.0 V and full code (`pad_clamp_off`) | pa, extracted core | at most 10 | uA | 1.391 | 3.334 | 1.391 | 1.644 | 3.334 | met |
+| 16-QAM EVM after the wake calibration on the model, through the predistortion table that the bench searches on the model of its own corner (`qam_table_model`) | qam_table, extracted core | at most 2.5 | % | 1.427 | 1.481 | 1.481 | 1.445 | 1.427 | met |
 
 Every row was met in this run.
 
@@ -108,13 +113,14 @@ of pa.
 
 | Figure (row) | Bench | Unit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|---|
-| Highest voltage at outp and outm at 3.0 V and full code, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_3v0`) | stress_full | V | 4.893 | 4.999 | 4.975 |
-| Highest voltage at outp and outm at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_trim31`) | pa_trim31 | V | 5.055 | 5.156 | 5.118 |
-| Largest forward conduction of any pad clamp diode over the last 50 LO cycles at 3.0 V and full code (`pad_clamp_off`) | pa | uA | 1.468 | 1.52 | 1.552 |
+| Highest voltage at outp and outm at 3.0 V while the codes step from 0 to full code, change sign and return to 0 with the LO running, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_step`) | code_step | V | 4.818 to 5.247 (4 runs) | 4.91 to 5.256 (4 runs) | 4.892 to 5.211 (4 runs) |
+| Highest voltage at outp and outm at 3.0 V and full code, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_3v0`) | stress_full | V | 4.885 | 5.032 | 5.021 |
+| Highest voltage at outp and outm at 3.0 V and full code, Q at trim 31 with the half cell on, start-up included, against the 5.5 V rating of the pad clamp's diodes (`pad_peak_trim31`) | pa_trim31 | V | 5.04 | 5.185 | 5.158 |
+| Largest forward conduction of any pad clamp diode over the last 50 LO cycles at 3.0 V and full code (`pad_clamp_off`) | pa | uA | 1.391 | 1.644 | 3.334 |
 
-The output pads and everything bonded to them must withstand 5.2 V against vss, the highest
-peak measured (5.156 V, row `pad_peak_trim31`, bench pa_trim31 at tt vdd=3.0, extracted core)
-rounded up to 0.1 V.
+The output pads and everything bonded to them must withstand 5.3 V against vss, the highest
+peak measured (5.256 V, row `pad_peak_step`, bench code_step at tt ctrim=31 vdd=3.0
+vdd_lo=1.98, extracted core) rounded up to 0.1 V.
 
 ## 16-QAM mode
 
@@ -134,21 +140,21 @@ this run.
 | Entry | Point | Reset | benches/qam_table_tt.txt | Found at ss_cold | Found at tt | Found at ff_hot |
 |---|---|---|---|---|---|---|
 | 0 | (1, 1) | 5, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
-| 1 | (1, 3) | 5, 15 | 4, 14 | 5, 13 | 4, 14 | 3, 14 |
+| 1 | (1, 3) | 5, 15 | 4, 14 | 5, 13 | 3, 14 | 3, 14 |
 | 2 | (1, -1) | 5, -5 | 4, -4 | 4, -4 | 4, -4 | 4, -4 |
-| 3 | (1, -3) | 5, -15 | 4, -14 | 4, -14 | 4, -14 | 5, -14 |
-| 4 | (3, 1) | 15, 5 | 14, 4 | 14, 4 | 14, 4 | 14, 5 |
-| 5 | (3, 3) | 15, 15 | 15, 15 | 15, 14 | 15, 15 | 13, 15 |
-| 6 | (3, -1) | 15, -5 | 14, -4 | 13, -5 | 14, -4 | 14, -3 |
-| 7 | (3, -3) | 15, -15 | 15, -15 | 14, -15 | 15, -15 | 15, -13 |
+| 3 | (1, -3) | 5, -15 | 4, -14 | 4, -14 | 5, -14 | 5, -14 |
+| 4 | (3, 1) | 15, 5 | 14, 4 | 14, 4 | 14, 5 | 14, 5 |
+| 5 | (3, 3) | 15, 15 | 15, 15 | 15, 14 | 13, 15 | 13, 15 |
+| 6 | (3, -1) | 15, -5 | 14, -4 | 13, -5 | 14, -3 | 14, -3 |
+| 7 | (3, -3) | 15, -15 | 15, -15 | 14, -15 | 15, -13 | 15, -13 |
 | 8 | (-1, 1) | -5, 5 | -4, 4 | -4, 4 | -4, 4 | -4, 4 |
-| 9 | (-1, 3) | -5, 15 | -4, 14 | -4, 14 | -4, 14 | -5, 14 |
+| 9 | (-1, 3) | -5, 15 | -4, 14 | -4, 14 | -5, 14 | -5, 14 |
 | 10 | (-1, -1) | -5, -5 | -4, -4 | -4, -4 | -4, -4 | -4, -4 |
-| 11 | (-1, -3) | -5, -15 | -4, -14 | -5, -13 | -4, -14 | -3, -14 |
-| 12 | (-3, 1) | -15, 5 | -14, 4 | -13, 5 | -14, 4 | -14, 3 |
-| 13 | (-3, 3) | -15, 15 | -15, 15 | -14, 15 | -15, 15 | -15, 13 |
-| 14 | (-3, -1) | -15, -5 | -14, -4 | -14, -4 | -14, -4 | -14, -5 |
-| 15 | (-3, -3) | -15, -15 | -15, -15 | -15, -14 | -15, -15 | -13, -15 |
+| 11 | (-1, -3) | -5, -15 | -4, -14 | -5, -13 | -3, -14 | -3, -14 |
+| 12 | (-3, 1) | -15, 5 | -14, 4 | -13, 5 | -14, 3 | -14, 3 |
+| 13 | (-3, 3) | -15, 15 | -15, 15 | -14, 15 | -15, 13 | -15, 13 |
+| 14 | (-3, -1) | -15, -5 | -14, -4 | -14, -4 | -14, -5 | -14, -5 |
+| 15 | (-3, -3) | -15, -15 | -15, -15 | -15, -14 | -13, -15 | -13, -15 |
 
 EVM after the wake calibration, with the common rotation and gain of each pass removed, and the
 mean output power of the 16 symbols into 50 ohm, each corner at its own supply. The model's
@@ -157,17 +163,17 @@ qamrun runs at tt alone in the sign-off, and `make qamrun-corners` runs the othe
 
 | Figure | Made by | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| EVM through the reset table, % | qam_table, model | 4.352 | 5.501 | 6.675 |
-| EVM through the table found at the corner, % | qam_table, model | 1.556 | 1.769 | 1.164 |
-| EVM through the tt table, % | qam_table, model | 2.332 | 1.769 | 2.334 |
-| Output power through the reset table, dBm | qam_table, model | 7.939 | 8.84 | 9.14 |
-| Output power through the table found at the corner, dBm | qam_table, model | 7.345 | 8.431 | 8.538 |
-| EVM left by 4-bit codes on a linear stack, % | qam_table, model | 0.206 | 0.4 | 1.085 |
-| EVM through the reset table, % | qamrun, extracted core |  | 6.647 |  |
-| EVM through the tt table, % | qamrun, extracted core |  | 2.279 |  |
+| EVM through the reset table, % | qam_table, model | 4.276 | 5.784 | 7.054 |
+| EVM through the table found at the corner, % | qam_table, model | 1.481 | 1.445 | 1.427 |
+| EVM through the tt table, % | qam_table, model | 2.404 | 1.926 | 2.756 |
+| Output power through the reset table, dBm | qam_table, model | 7.883 | 9.017 | 9.416 |
+| Output power through the table found at the corner, dBm | qam_table, model | 7.287 | 8.409 | 8.821 |
+| EVM left by 4-bit codes on a linear stack, % | qam_table, model | 0.393 | 0.405 | 0.914 |
+| EVM through the reset table, % | qamrun, extracted core |  | 6.924 |  |
+| EVM through the tt table, % | qamrun, extracted core |  | 2.585 |  |
 | Symbols decided wrong through the tt table | qamrun, extracted core |  | 0 |  |
-| Output power through the reset table, dBm | qamrun, extracted core |  | 8.78 |  |
-| Output power through the tt table, dBm | qamrun, extracted core |  | 8.354 |  |
+| Output power through the reset table, dBm | qamrun, extracted core |  | 8.97 |  |
+| Output power through the tt table, dBm | qamrun, extracted core |  | 8.545 |  |
 
 The 16 symbols at tt through the reset table and through the tt table, after the common
 rotation and gain of each pass are removed (bench qamrun, extracted core).
@@ -184,9 +190,9 @@ extracts from its layout, finger by finger.
 | Sign-off verdict | SIGNOFF PASS | every check of signoff/lah_core.toml |
 | Area | 89,758 um2 | lvs check |
 | DRC | pass, no violation | drc check |
-| LVS | pass, 164 devices and 32 ports match | lvs check |
-| Extracted wiring | 5,927 fF, no resistors | pex check |
-| Stack drain efficiency at full code and 2.4 V, % | ss_cold 28.45, tt 27.88, ff_hot 25.05 | pa bench |
+| LVS | pass, 180 devices and 32 ports match | lvs check |
+| Extracted wiring | 6,014 fF, no resistors | pex check |
+| Stack drain efficiency at full code and 2.4 V, % | ss_cold 28.3, tt 28.03, ff_hot 25.09 | pa bench |
 
 ## Curves
 

@@ -71,26 +71,30 @@ their entry. A table numbered in another order or with I and Q swapped fails on 
 
 ## Results
 
-The figures below are from `signoff sim signoff/lahstack.toml qamrun --corner C` with the
-table of commit b9d25a4 in benches/qam_table_tt.txt (found on the model at tt with its
-cross-axis turn), lah_core extracted. The run at tt is the one that CI repeats, and those at
-ss_cold and ff_hot are those of `make qamrun-corners`.
+The figures below are from `signoff sim signoff/lahstack.toml qamrun --corner C` on commit
+39dd8cd, with the table of commit b9d25a4 in benches/qam_table_tt.txt (found on the model of
+that commit at tt, with its cross-axis turn), lah_core extracted. The run at tt is the one of
+the clean-clone sign-off, and those at ss_cold and ff_hot ran alone, as `make qamrun-corners`
+runs them.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| EVM through the reset table, % | 5.463 | 6.647 | 7.615 |
+| EVM through the reset table, % | 5.430 | 6.924 | 8.022 |
 | Symbol errors through the reset table | 0 | 0 | 0 |
-| Output power through the reset table, dBm | 7.894 | 8.780 | 9.108 |
-| EVM through the tt table, % (row qam_transistor at tt, at most 3) | 1.993 | 2.279 | 3.024 |
+| Output power through the reset table, dBm | 7.815 | 8.970 | 9.405 |
+| EVM through the tt table, % (row qam_transistor at tt, at most 3) | 2.009 | 2.585 | 3.584 |
 | Symbol errors through the tt table | 0 | 0 | 0 |
-| Output power through the tt table, dBm | 7.466 | 8.354 | 8.683 |
+| Output power through the tt table, dBm | 7.387 | 8.545 | 8.982 |
 | Trim code | 14 | 14 | 14 |
-| CPU time of the ngspice run, s | 692 | 703 | 683 |
+| CPU time of the ngspice run, s | 215 | 198 | 203 |
 
-The table lowers the EVM on transistors by a factor of 2.5 to 3.3 at every corner and costs
-0.43 dB of mean output power. One table found at tt carries to ss_cold, and at ff_hot it
-leaves 3.0 %, where the model of that corner finds its own table at 1.16 % (Envelope model,
-Results). No row holds the other corners.
+The table lowers the EVM on transistors by a factor of 2.2 to 2.7 at every corner and costs
+0.42 to 0.43 dB of mean output power. One table found at tt carries to ss_cold, and at ff_hot
+it leaves 3.6 %, where the model of that corner finds its own table at 1.43 % (Envelope model,
+Results). No row holds the other corners. On commit b9d25a4, before the DAC gate resistors
+and the shorter vb followers, the same table read 1.993, 2.279 and 3.024 % at ss_cold, tt and
+ff_hot, and the model of this commit finds a tt table that differs from it in twelve entries,
+by one or two codes (datasheet, 16-QAM mode).
 
 The first table, found before the model had its cross-axis turn, read 4.318, 4.377 and
 5.334 % at ss_cold, tt and ff_hot (bench of commit 80c0889, table of commit 02421ef). It set
@@ -110,7 +114,10 @@ so it is not run as a fault run, and it has not been run with the fault.
 
 ## Run time
 
-At tt the ngspice run takes 697 to 771 CPU seconds for 2306 ns (four runs), against about
-7.4 CPU-minutes for txrun's 1506 ns, and 683 to 820 s at ss_cold and ff_hot. The runs took 13
-to 22 minutes of wall time with the machine at a load of five to seven, so the bench's limit
-is 40 minutes. The other corners are run by `make qamrun-corners` for the record, not in CI.
+On commit 39dd8cd the ngspice run takes 198 CPU seconds for 2306 ns at tt (clean-clone run)
+and 215 and 203 s at ss_cold and ff_hot, run alone. On commit b9d25a4 it took 697 to 820 s,
+against about 7.4 CPU-minutes for txrun's 1506 ns, and 13 to 22 minutes of wall time with the
+machine at a load of five to seven, so the bench's limit is 40 minutes. Whether the DAC gate
+resistors, the shorter vb followers or the machine made the runs three times faster was not
+traced.
+The other corners are run by `make qamrun-corners` for the record, not in CI.

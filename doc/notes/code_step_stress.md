@@ -58,7 +58,20 @@ at 0.03 % but moved the offset by up to 50 mV at ff_hot.
 
 ## Results
 
-The trim bench (schematic) reads the follower offset at -3.3, +3.1 and +8.5 mV at ss_cold, tt
-and ff_hot, against -3.2, +0.8 and +4.3 mV with the old follower, so the DAC full scale rises
-by about 3 % at tt and 5 % at ff_hot and is unchanged at ss_cold. The trim's span shrinks by
-about 0.1 dB, because the follower's offset now depends a little on its own current.
+In the clean-clone run of commit 39dd8cd (extracted core), worst over vdd_lo at 1.62 and
+1.98 V and trims 14 and 31:
+
+| code_step | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Vds after the step, V | 1.852 | 1.732 | 1.753 |
+| Vds after the hand-over, V | 1.890 | 1.788 | 1.758 |
+| Vgd after either, V | 1.340 | 1.416 | 1.477 |
+| Pad peak, V | 5.247 | 5.256 | 5.211 |
+
+dac_step read 0.024 % in the same run. The trim bench (schematic) reads the follower offset at
+-3.3, +3.1 and +8.5 mV at ss_cold, tt and ff_hot, against -3.2, +0.8 and +4.3 mV with the old
+follower, so the DAC full scale is unchanged at ss_cold and rises by about 3 % at tt and 5 %
+at ff_hot. The offset now depends a little on the follower's own current, and the trim span
+at the output fell from 3.32 to 3.23 dB at ff_hot (row trim_span_output, at least 3.2). The
+shorter follower also mismatches more: the worst of 30 samples before the calibration rose
+from 0.364 to 0.481 dB, and after it read 0.071 dB.

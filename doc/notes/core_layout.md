@@ -192,14 +192,14 @@ Capacitance only is extracted for every bench but rc_return and pa_rc (parasitic
 The sheets over the DAC cell add about 100 fF to each DAC output (700.7, 693.2, 676.5 and
 678.7 fF before the redraw).
 
-In the clean-clone `make test`, `signoff run signoff/lah_core.toml` (DRC, LVS, extraction, pa at
-each corner and 2.4 V, and the layout fault) ended in SIGNOFF PASS, with the LO routes balanced:
+In the clean-clone `make test` of commit 39dd8cd, `signoff run signoff/lah_core.toml` (DRC, LVS,
+extraction, pa at each corner and 2.4 V, and the layout fault) ended in SIGNOFF PASS:
 
 | Corner | Output power, dBm | Drain efficiency, % |
 |---|---|---|
-| tt | 10.23 | 25.36 |
-| ss_cold | 9.70 | 25.12 |
-| ff_hot | 10.10 | 23.12 |
+| tt | 10.77 | 28.03 |
+| ss_cold | 10.20 | 28.30 |
+| ff_hot | 10.61 | 25.09 |
 
 The same benches in `signoff/lahstack.toml` at tt, with lah_core extracted and the other
 blocks as schematics (`signoff sim signoff/lahstack.toml BENCH --corner tt`), against the
