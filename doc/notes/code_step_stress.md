@@ -19,8 +19,8 @@ extracted core at ss_cold, 3.0 V, vdd_lo at 1.98 V, trim 31) showed two effects.
 - The gate switches of a whole array closed in about a nanosecond. With vdd_lo at 1.98 V the
   lvt pass nfet, whose gate comes straight from the pin, has 1.2 V of drive against 0.8 V at
   1.62 V. The 13.5 pF of gates then came out of vbi and vbq at once, which fell to 0.4 V and
-  dragged the follower's gate node (topi) down through the follower's own 5.6 pF or so of gate. topi
-  recovered with overshoot, so vb sat 25 to 30 mV high from 4 to 7 ns after the step. At
+  dragged the follower's gate node (topi) down through the follower's own 5.6 pF or so of
+  gate. topi recovered with overshoot, so vb sat 25 to 30 mV high from 4 to 7 ns after the step. At
   1.4 % of unit current a millivolt, the differential drain swing overshot its final
   amplitude by some 15 %.
 - The current edge rang the output network on its own. With 1 nF on vb, which kept it from
@@ -28,8 +28,8 @@ extracted core at ss_cold, 3.0 V, vdd_lo at 1.98 V, trim 31) showed two effects.
 
 ## Fix
 
-- Each bit line reaches its switches through a res_high_po, 0.6 um long and as wide as the
-  line's share of the array (0.69, 1.41, 2.85 and 5.73 um). With 0.9 pF of gate a unit, the
+- Each bit line reaches its switches through a res_high_po, 0.6 um long, whose width doubles
+  from bit to bit with the line's units (0.69, 1.41, 2.85 and 5.73 um). With 0.9 pF of gate a unit, the
   line time constant is then about 0.8 ns at ss_cold and 0.65 ns at ff_hot, the units turn on
   over some 3 ns, and the gate charge comes out of vb gradually.
 - The vb followers and their replicas went from L = 0.5 um to 0.25 um at the same W/L. A
