@@ -283,11 +283,11 @@ Cases found in runs made after the reviews.
      - Run that covers it
    * - L1
      - moderate
-     - A 0 to 15 step of I+ and Q+ at ss_cold and vdd_lo 1.98 V put 2.13 V on M4.
+     - A 0 to 15 code step at ss_cold and vdd_lo 1.98 V put 2.13 V on M4 (code_step, 9f34bba).
      - 0.8 ns gate resistors on every DAC line, vb followers at L 0.25 um.
      - code_step rows, every corner.
    * - L2
      - moderate
-     - A wake 0.2 us after a 5 us vdd_lo ramp at ss_cold ended on trim 21, 0.77 dB.
+     - A wake 0.2 us after a 5 us vdd_lo ramp at ss_cold ended on trim 21, 0.77 dB (design of 92e3757).
      - The datasheet asks for wake at least 20 us after vdd_lo reaches 1.62 V.
-     - None, a statement of use.
+     - A statement of use.

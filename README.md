@@ -158,8 +158,9 @@ costs 0.42 dB of mean output power on transistors (8.55 against 8.97 dBm at tt).
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which CI
 prints after every run. The crossed corners (slow and hot, fast and cold, sf, fs, fast
-transistors with high resistors and capacitors at low supply) are in `doc/corners.md`, the
-mismatch samples in `doc/mc.md`, the calibration over 30 samples in `doc/cal.md`, the
+transistors with high resistors and capacitors at low supply) are in `doc/corners.md` (`make
+crossed` on commit 50632d0), the mismatch samples in `doc/mc.md` (`make mc SEEDS=30` on commit
+867a747), the calibration over 30 samples in `doc/cal.md`, the
 calibration budget in `doc/calibration.md`, the envelope model in `doc/model.md`, 16-QAM on
 transistors in `doc/qam.md`, the logic and its flow in `doc/logic.md`, and the datasheet,
 generated from the sign-off run, in `doc/datasheet.md`.

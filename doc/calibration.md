@@ -113,7 +113,7 @@ leaves out the noise, which the budget holds at 0.042 dB.
 
 | Run | Command | Corner |
 |---|---|---|
-| mc_dac, mc_detector | `make mc SEEDS=30`, whose tables are in Mismatch at the slow, cold corner | ss_cold, seeds 1 to 30 |
+| mc_dac, mc_detector | `make mc SEEDS=30` on commit 466895e | ss_cold, seeds 1 to 30 |
 | noise_detector, noise_comparator | `signoff sim benches/mc.toml noise_detector noise_comparator --corner ss_cold --samples 0 --out build/noise/after_comparator_ss_cold` | ss_cold |
 | trim | `signoff sim benches/blocks.toml trim --corner ss_cold`, and with `--samples 10`, on commit ac931de | ss_cold |
 | model_agree | `signoff sim signoff/lahstack.toml model_agree --corner ss_cold`, on commit ac931de, for the model's trim table | ss_cold |
@@ -125,8 +125,9 @@ leaves out the noise, which the budget holds at 0.042 dB.
 ## Limits of these results
 
 - The band, the noise and the sign pairs were measured before the trim was widened, which
-  changed the base mirrors and bias diodes of lah_trim. make mc and the noise benches have not
-  been run since. signpair at ss_cold over samples 1 to 10 on commit ac931de read every sign
+  changed the base mirrors and bias diodes of lah_trim. The noise benches have not been run
+  since. make mc ran again on commit 867a747, after the vb followers were shortened
+  (Mismatch at the slow, cold corner), and the terms here were not taken from it. signpair at ss_cold over samples 1 to 10 on commit ac931de read every sign
   pair within 0.0003 dB of make mc's seeds 1 to 10, untrimmed and with a perfect trim (worst
   0.0353 dB in both).
 - The band comes from one order of the holds (A tracked first). The swapped order tracks A

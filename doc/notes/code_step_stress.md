@@ -14,7 +14,8 @@ because they hold their codes from time zero, and the locked ss_cold corner puts
 ## Cause
 
 Decks with one transition each (outside the project, the same drive and board as code_step,
-extracted core at ss_cold, 3.0 V, vdd_lo at 1.98 V, trim 31) showed two effects.
+the extracted core of commit 9f34bba at ss_cold, 3.0 V, vdd_lo at 1.98 V, trim 31) showed two
+effects.
 
 - The gate switches of a whole array closed in about a nanosecond. With vdd_lo at 1.98 V the
   lvt pass nfet, whose gate comes straight from the pin, has 1.2 V of drive against 0.8 V at
@@ -39,8 +40,9 @@ extracted core at ss_cold, 3.0 V, vdd_lo at 1.98 V, trim 31) showed two effects.
 
 ## Attempts
 
-Each was run on the extracted core with the resistors written into its netlist, dac_step at
-ss_cold and the single-transition decks at ss_cold and 1.98 V.
+Each was run on the extracted core of commit 9f34bba with the resistors written into its
+netlist and lah_trim changed as listed, dac_step at ss_cold and the single-transition decks at
+ss_cold and 1.98 V.
 
 | Change | Step, V | dac_step, % |
 |---|---|---|
@@ -68,10 +70,11 @@ In the clean-clone run of commit 39dd8cd (extracted core), worst over vdd_lo at 
 | Vgd after either, V | 1.340 | 1.416 | 1.477 |
 | Pad peak, V | 5.247 | 5.256 | 5.211 |
 
-dac_step read 0.024 % in the same run. The trim bench (schematic) reads the follower offset at
--3.3, +3.1 and +8.5 mV at ss_cold, tt and ff_hot, against -3.2, +0.8 and +4.3 mV with the old
-follower, so the DAC full scale is unchanged at ss_cold and rises by about 3 % at tt and 5 %
+dac_step read 0.024 % in the same run. The trim bench (schematic, `signoff sim benches/blocks.toml
+trim`) reads the follower offset at -3.3, +3.1 and +8.5 mV at ss_cold, tt and ff_hot on commit
+7979b68, against -3.2, +0.8 and +4.3 mV with the old follower on commit 92e3757, so the DAC full scale is unchanged at ss_cold and rises by about 3 % at tt and 5 %
 at ff_hot. The offset now depends a little on the follower's own current, and the trim span
-at the output fell from 3.32 to 3.23 dB at ff_hot (row trim_span_output, at least 3.2). The
-shorter follower also mismatches more: the worst of 30 samples before the calibration rose
-from 0.364 to 0.481 dB, and after it read 0.071 dB.
+at the output fell from 3.32 dB (clean-clone run of 13f3a2c) to 3.23 dB at ff_hot (row
+trim_span_output, at least 3.2). The shorter follower also mismatches more: the worst of 30
+samples before the calibration rose from 0.364 to 0.481 dB, and after it read 0.071 dB (the
+same two runs).

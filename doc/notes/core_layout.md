@@ -15,7 +15,15 @@ From the bottom up:
   A bit's pass devices and pull-down meet on the m2 track sk, and its gate resistor
   (res_high_po, 0.6 um long, from the kit's generator without a guard ring) lies along the
   slice over the top track gk, which runs on to the gate line's riser. Both heads drop on m1
-  to their tracks, so the resistors made the columns taller and not the cell wider.
+  to their tracks, so the resistors made the columns taller and not the cell wider. These
+  paths carry no DC, only each line's gate charge. On bit 3 that is at most about 5 mA for a
+  nanosecond, 0.14 mA on average and 0.6 mA rms with the line turning on or off once every
+  40 ns symbol, against 0.64 mA average and 1.4 mA rms for the 0.23 um met1 drops
+  at the kit's limits (2.8 and 6.1 mA/um at 90 C) and 0.29 mA average for a via1. In Magic's
+  resistive netlist of commit 39dd8cd the heads join their nets through 3 to 22 ohm at the
+  switch node and 15 to 88 ohm at the gate line, Magic's one-point contact figure, on top of
+  the 94 to 889 ohm of the resistors. The benches simulate the capacitance-only netlist, so
+  that resistance is not in their figures.
 - A routing channel. Each DAC output comes down from the mixer on m2, runs along its own m3
   track (6 um wide) and drops to its pin on m4. The three levels never share a metal, so the
   channel routes whatever order the pins come in; the script reads the pins from their labels.

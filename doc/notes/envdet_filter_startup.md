@@ -57,7 +57,7 @@ These are schematic transients in copies of the detector deck (build/noise/dev),
 configuration's tolerances. The hold switches stayed open, so the figure is the drift of the
 envelope node, which both holds copy.
 
-Runs outside the project on the design before the DAC gate resistors, with the detector,
+Runs outside the project on the design of commits 13f3a2c to 92e3757, with the detector,
 preamplifier and comparator on transistors and lah_ctrl in d_cosim (ss_cold, vdd at 2.4 V,
 vdd_lo ramped from 0 to 1.62 V, nominal sample), showed what a wake too soon after vdd_lo
 costs. A wake 0.13 us after a 100 ns ramp, with the whole transmitter and the extracted core,

@@ -27,6 +27,7 @@ Two effects add up.
   and +4.2 mV at ss_cold, tt and ff_hot. They are back at L = 0.25 um for the follower's step
   response (Stack stress when the codes step).
 
-The trim bench (schematic) now reads -3.3 mV at ss_cold, +3.1 mV at tt and +8.5 mV at ff_hot.
+The trim bench (schematic) reads -3.3 mV at ss_cold, +3.1 mV at tt and +8.5 mV at ff_hot on
+commit 7979b68.
 The offset is the same on the I and Q sides, so it moves the DAC full scale and hardly the
 trim ratio.
